@@ -1,0 +1,1 @@
+"""korva-bank measurement code: figures that the benches' post scripts print."""
