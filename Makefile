@@ -18,8 +18,8 @@ export TMPDIR := /tmp
 LEAVES   := bitcell rowhdr precharge senseamp wrdrv predec wldrv va_string va_ota va_res
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array test pattern signoff clean
-all: netlists array seq
+.PHONY: all netlists array generated test pattern signoff clean
+all: netlists array seq generated
 
 netlists: $(NETLISTS)
 
@@ -39,6 +39,23 @@ build/array.ok: array/gen_array.py array/array16x16.spice
 	@mkdir -p build
 	$(PYTHON) array/gen_array.py --check array/array16x16.spice
 	@touch $@
+
+# Other committed files that a script types out: each must equal what its
+# generator writes now.
+GENERATED := \
+  "benches/gen_cell_ic.py xdut.xcore inverse:benches/pattern_ic.spice" \
+  "benches/gen_cell_ic.py xcore inverse:benches/supply_ic.spice" \
+  "benches/gen_cell_ic.py xcore farword:benches/split_ic.spice" \
+  "benches/gen_cell_ic.py top checkerboard:benches/retention_ic.spice" \
+  "benches/gen_cell_ic.py xcore checkerboard:benches/busy_ic.spice"
+generated:
+	@mkdir -p build
+	@for pair in $(GENERATED); do \
+	  command=$${pair%%:*}; file=$${pair##*:}; \
+	  $(PYTHON) $$command > build/generated.tmp || exit 1; \
+	  cmp -s build/generated.tmp $$file || { echo "$$file differs from what $$command writes"; exit 1; }; \
+	done; echo "generated files: current"
+	@$(PYTHON) tests/cases/gen_pattern_cases.py --check
 
 include mk/seq.mk
 

@@ -1,0 +1,177 @@
+"""Pattern checker: reads the macro's pins and inner rows from a pattern run and
+counts what went wrong.
+
+The run writes one table (ngspice wrdata, one time column, a header of vector
+names) with these columns, all in volts against VSS:
+
+    time vdd va clk ready req we addr0..addr3 din0..din15 dout0..dout15
+    wl0..wl15 vrow0..vrow15
+
+Levels are read against half of the vdd column at the same instant.
+
+An access starts at a rising CLK edge where READY and REQ were high just before
+the edge; WE, ADDR and DIN are taken there too, as the sequencer samples them.
+It lasts four clock periods T (P1..P4), T being the median spacing of rising
+CLK edges. For every access:
+
+- wordline: exactly the wordline of its address rises above vdd/2 at some
+  instant within the access, and no other (else one wl_error);
+- row supply: while that wordline is above vdd/2, the row supply of a read is
+  within 20 mV of vdd, and of a write within 20 mV of va, at every sample
+  (else one vrow_error);
+- a write stores its DIN in the checker's memory model;
+- a read compares DOUT, at mid-P4 (3.5 T after the start) and at the last
+  sample before the access ends, with the model: each of the 16 bits is
+  checked, and a bit that is wrong at either instant is one error.
+
+The run must show what it claims: a read of a word that no access wrote, a
+written word that is not the checkerboard (bit b of word w is (w + b) mod 2),
+or an access cut off by the end of the table makes the checker fail, since the
+figures would not describe the pattern. So do a missing file or column, a
+line that is not numbers, or a table with no access.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+BITS = 16
+WORDS = 16
+ROW_TOLERANCE = 0.020  # V: a row's supply against vdd (read) or va (write)
+
+
+class PatternError(Exception):
+    """The table can't show the pattern: missing, garbled or incomplete."""
+
+
+def columns_needed():
+    names = ["time", "vdd", "va", "clk", "ready", "req", "we"]
+    names += [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(BITS)]
+    names += [f"dout{i}" for i in range(BITS)] + [f"wl{i}" for i in range(WORDS)]
+    names += [f"vrow{i}" for i in range(WORDS)]
+    return names
+
+
+def read_table(path):
+    """{column name: list of floats}, from a wrdata file with a header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise PatternError(f"no waveform table at {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise PatternError(f"{path} holds no waveform")
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in columns_needed() if name not in header]
+    if missing:
+        raise PatternError(f"{path} lacks the columns {' '.join(missing[:8])}")
+    table = {name: [] for name in header}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise PatternError(f"{path} line {number}: {len(words)} fields, the header has {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise PatternError(f"{path} line {number} is not numbers: {' '.join(words)[:80]}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise PatternError(f"{path} line {number} holds a value that is not finite")
+        for name, value in zip(header, values):
+            table[name].append(value)
+    times = table["time"]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise PatternError(f"{path}: time does not rise at every line")
+    return table
+
+
+def _high(table, name, index):
+    return table[name][index] > table["vdd"][index] / 2
+
+
+def _index_before(times, instant):
+    """The last sample at or before the instant."""
+    low, high = 0, len(times) - 1
+    if instant < times[0]:
+        raise PatternError(f"no sample before {instant:.4g} s")
+    while low < high:
+        middle = (low + high + 1) // 2
+        if times[middle] <= instant:
+            low = middle
+        else:
+            high = middle - 1
+    return low
+
+
+def rising_edges(table, name):
+    """Indices of the first sample above vdd/2 after a sample below it."""
+    return [i for i in range(1, len(table["time"])) if _high(table, name, i) and not _high(table, name, i - 1)]
+
+
+def checkerboard(word):
+    return [(word + bit) % 2 for bit in range(BITS)]
+
+
+def check(table):
+    """The figures of one pattern run, as a dict."""
+    times = table["time"]
+    edges = rising_edges(table, "clk")
+    if len(edges) < 5:
+        raise PatternError("fewer than five rising clock edges")
+    spacings = sorted(times[b] - times[a] for a, b in zip(edges, edges[1:]))
+    period = spacings[len(spacings) // 2]
+    accesses = []
+    for edge in edges:
+        before = edge - 1
+        if _high(table, "ready", before) and _high(table, "req", before):
+            address = sum(_high(table, f"addr{i}", before) << i for i in range(4))
+            data = [int(_high(table, f"din{i}", before)) for i in range(BITS)]
+            accesses.append((times[edge], _high(table, "we", before), address, data))
+    if not accesses:
+        raise PatternError("no access started: READY and REQ were never high together at a rising clock edge")
+    memory, figures = {}, dict(errors=0, bits_checked=0, wl_errors=0, vrow_errors=0, reads=0, writes=0)
+    for start, write, address, data in accesses:
+        end = start + 4 * period
+        if end > times[-1]:
+            raise PatternError(f"the table ends at {times[-1]:.4g} s, inside the access that starts at {start:.4g} s")
+        first, last = _index_before(times, start), _index_before(times, end - period / 20)
+        risen = [row for row in range(WORDS) if any(_high(table, f"wl{row}", i) for i in range(first, last + 1))]
+        if risen != [address]:
+            figures["wl_errors"] += 1
+        pulse = [i for i in range(first, last + 1) if _high(table, f"wl{address}", i)]
+        target = "va" if write else "vdd"
+        if not pulse or any(abs(table[f"vrow{address}"][i] - table[target][i]) > ROW_TOLERANCE for i in pulse):
+            figures["vrow_errors"] += 1
+        if write:
+            figures["writes"] += 1
+            if data != checkerboard(address):
+                raise PatternError(f"the write at {start:.4g} s stores {data} in word {address}, not the checkerboard")
+            memory[address] = data
+            continue
+        figures["reads"] += 1
+        if address not in memory:
+            raise PatternError(f"the read at {start:.4g} s is of word {address}, which no access wrote")
+        middle = _index_before(times, start + 3.5 * period)
+        for bit in range(BITS):
+            seen = {int(_high(table, f"dout{bit}", i)) for i in (middle, last)}
+            figures["errors"] += seen != {memory[address][bit]}
+            figures["bits_checked"] += 1
+    figures["period_ns"] = period * 1e9
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("folder", help="the run folder that holds the table")
+    parser.add_argument("--table", default="pattern.dat", help="the table's file name in the folder")
+    args = parser.parse_args(argv)
+    try:
+        figures = check(read_table(Path(args.folder) / args.table))
+    except PatternError as error:
+        print(f"pattern checker: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
