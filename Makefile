@@ -18,7 +18,7 @@ export TMPDIR := /tmp
 LEAVES   := bitcell rowhdr precharge senseamp wrdrv predec wldrv va_string va_ota va_res
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array generated test pattern signoff clean
+.PHONY: all deps netlists array generated test pattern signoff clean
 all: netlists array seq generated
 
 netlists: $(NETLISTS)
@@ -43,7 +43,7 @@ build/array.ok: array/gen_array.py array/array16x16.spice
 # Other committed files that a script types out: each must equal what its
 # generator writes now.
 GENERATED := \
-  "benches/gen_cell_ic.py xdut.xcore inverse:benches/pattern_ic.spice" \
+  "benches/gen_cell_ic.py xdut.xcore inverse --check:benches/pattern_ic.spice" \
   "benches/gen_cell_ic.py xcore inverse:benches/supply_ic.spice" \
   "benches/gen_cell_ic.py xcore farword:benches/split_ic.spice" \
   "benches/gen_cell_ic.py top checkerboard:benches/retention_ic.spice" \
@@ -59,10 +59,15 @@ generated:
 
 include mk/seq.mk
 
-test: all
+# Python packages that the measurement code and its tests import.
+deps:
+	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
-pattern: all
+pattern: deps all
 	signoff sim signoff/korva.toml pattern --corner tt
 
 signoff: all

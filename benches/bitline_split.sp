@@ -100,22 +100,22 @@ xlo14 lo14 dout14 vdrv 0 sg13g2_inv_1
 xlo15 lo15 dout15 vdrv 0 sg13g2_inv_1
 .save v(sae) v(xcore.bl0) v(xcore.blb0) v(dout0) v(xcore.bl1) v(xcore.blb1) v(dout1) v(xcore.bl2) v(xcore.blb2) v(dout2) v(xcore.bl3) v(xcore.blb3) v(dout3) v(xcore.bl4) v(xcore.blb4) v(dout4) v(xcore.bl5) v(xcore.blb5) v(dout5) v(xcore.bl6) v(xcore.blb6) v(dout6) v(xcore.bl7) v(xcore.blb7) v(dout7) v(xcore.bl8) v(xcore.blb8) v(dout8) v(xcore.bl9) v(xcore.blb9) v(dout9) v(xcore.bl10) v(xcore.blb10) v(dout10) v(xcore.bl11) v(xcore.blb11) v(dout11) v(xcore.bl12) v(xcore.blb12) v(dout12) v(xcore.bl13) v(xcore.blb13) v(dout13) v(xcore.bl14) v(xcore.blb14) v(dout14) v(xcore.bl15) v(xcore.blb15) v(dout15)
 .tran 0.1n 32n
-.meas tran dv0 find v(xcore.bl0,xcore.blb0) when v(sae)={vdd/2} rise=1
-.meas tran dv1 find v(xcore.bl1,xcore.blb1) when v(sae)={vdd/2} rise=1
-.meas tran dv2 find v(xcore.bl2,xcore.blb2) when v(sae)={vdd/2} rise=1
-.meas tran dv3 find v(xcore.bl3,xcore.blb3) when v(sae)={vdd/2} rise=1
-.meas tran dv4 find v(xcore.bl4,xcore.blb4) when v(sae)={vdd/2} rise=1
-.meas tran dv5 find v(xcore.bl5,xcore.blb5) when v(sae)={vdd/2} rise=1
-.meas tran dv6 find v(xcore.bl6,xcore.blb6) when v(sae)={vdd/2} rise=1
-.meas tran dv7 find v(xcore.bl7,xcore.blb7) when v(sae)={vdd/2} rise=1
-.meas tran dv8 find v(xcore.bl8,xcore.blb8) when v(sae)={vdd/2} rise=1
-.meas tran dv9 find v(xcore.bl9,xcore.blb9) when v(sae)={vdd/2} rise=1
-.meas tran dv10 find v(xcore.bl10,xcore.blb10) when v(sae)={vdd/2} rise=1
-.meas tran dv11 find v(xcore.bl11,xcore.blb11) when v(sae)={vdd/2} rise=1
-.meas tran dv12 find v(xcore.bl12,xcore.blb12) when v(sae)={vdd/2} rise=1
-.meas tran dv13 find v(xcore.bl13,xcore.blb13) when v(sae)={vdd/2} rise=1
-.meas tran dv14 find v(xcore.bl14,xcore.blb14) when v(sae)={vdd/2} rise=1
-.meas tran dv15 find v(xcore.bl15,xcore.blb15) when v(sae)={vdd/2} rise=1
+.meas tran dv0 find par('v(xcore.bl0)-v(xcore.blb0)') when v(sae)={vdd/2} rise=1
+.meas tran dv1 find par('v(xcore.bl1)-v(xcore.blb1)') when v(sae)={vdd/2} rise=1
+.meas tran dv2 find par('v(xcore.bl2)-v(xcore.blb2)') when v(sae)={vdd/2} rise=1
+.meas tran dv3 find par('v(xcore.bl3)-v(xcore.blb3)') when v(sae)={vdd/2} rise=1
+.meas tran dv4 find par('v(xcore.bl4)-v(xcore.blb4)') when v(sae)={vdd/2} rise=1
+.meas tran dv5 find par('v(xcore.bl5)-v(xcore.blb5)') when v(sae)={vdd/2} rise=1
+.meas tran dv6 find par('v(xcore.bl6)-v(xcore.blb6)') when v(sae)={vdd/2} rise=1
+.meas tran dv7 find par('v(xcore.bl7)-v(xcore.blb7)') when v(sae)={vdd/2} rise=1
+.meas tran dv8 find par('v(xcore.bl8)-v(xcore.blb8)') when v(sae)={vdd/2} rise=1
+.meas tran dv9 find par('v(xcore.bl9)-v(xcore.blb9)') when v(sae)={vdd/2} rise=1
+.meas tran dv10 find par('v(xcore.bl10)-v(xcore.blb10)') when v(sae)={vdd/2} rise=1
+.meas tran dv11 find par('v(xcore.bl11)-v(xcore.blb11)') when v(sae)={vdd/2} rise=1
+.meas tran dv12 find par('v(xcore.bl12)-v(xcore.blb12)') when v(sae)={vdd/2} rise=1
+.meas tran dv13 find par('v(xcore.bl13)-v(xcore.blb13)') when v(sae)={vdd/2} rise=1
+.meas tran dv14 find par('v(xcore.bl14)-v(xcore.blb14)') when v(sae)={vdd/2} rise=1
+.meas tran dv15 find par('v(xcore.bl15)-v(xcore.blb15)') when v(sae)={vdd/2} rise=1
 .meas tran do0 find v(dout0) at=27n
 .meas tran do1 find v(dout1) at=27n
 .meas tran do2 find v(dout2) at=27n

@@ -114,7 +114,7 @@ xlo13 lo13 dout13 vdrv 0 sg13g2_inv_1
 xlo14 lo14 dout14 vdrv 0 sg13g2_inv_1
 xlo15 lo15 dout15 vdrv 0 sg13g2_inv_1
 
-.save v(vdd) v(clk) v(ready) v(req) v(we) v(addr0) v(addr1) v(addr2) v(addr3)
+.save v(vdd) v(clk) v(rst_n) v(ready) v(req) v(we) v(addr0) v(addr1) v(addr2) v(addr3)
 + v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
 + v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
@@ -166,7 +166,7 @@ let vrow12 = v(xdut.xcore.xarr.vrow_12)
 let vrow13 = v(xdut.xcore.xarr.vrow_13)
 let vrow14 = v(xdut.xcore.xarr.vrow_14)
 let vrow15 = v(xdut.xcore.xarr.vrow_15)
-linearize vdd va clk ready req we addr0 addr1 addr2 addr3
+linearize vdd va clk rst_n ready req we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -174,7 +174,7 @@ linearize vdd va clk ready req we addr0 addr1 addr2 addr3
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
-wrdata pattern.dat vdd va clk ready req we addr0 addr1 addr2 addr3
+wrdata pattern.dat vdd va clk rst_n ready req we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -115,13 +115,18 @@ xlo15 lo15 dout15 vdrv 0 sg13g2_inv_1
 .save v(xcore.va)
 
 .control
+* Code 0. Figures are kept in shell variables, which outlive the plot.
 tran 0.2n 300n
 meas tran idle0 avg v(xcore.va) from=40n to=60n
 meas tran low0 min v(xcore.va) from=60n to=300n
 meas tran pp0 pp v(xcore.va) from=220n to=300n
-let busy_drop0_mv = 1000*(idle0 - low0)
-let dip0_mv = 1000*pp0
-let va0_mv = 1000*idle0
+let drop = 1000*(idle0 - low0)
+let dip = 1000*pp0
+let level = 1000*idle0
+set drop0 = $&drop
+set dip0 = $&dip
+set level0 = $&level
+* Code 15.
 alterparam busy_code = 15
 reset
 tran 0.2n 300n
@@ -131,6 +136,9 @@ meas tran pp15 pp v(xcore.va) from=220n to=300n
 let busy_drop15_mv = 1000*(idle15 - low15)
 let dip15_mv = 1000*pp15
 let va15_mv = 1000*idle15
+let busy_drop0_mv = $drop0
+let dip0_mv = $dip0
+let va0_mv = $level0
 let busy_drop_mv = busy_drop0_mv
 if busy_drop15_mv > busy_drop0_mv
   let busy_drop_mv = busy_drop15_mv

@@ -4,21 +4,23 @@ counts what went wrong.
 The run writes one table (ngspice wrdata, one time column, a header of vector
 names) with these columns, all in volts against VSS:
 
-    time vdd va clk ready req we addr0..addr3 din0..din15 dout0..dout15
+    time vdd va clk rst_n ready req we addr0..addr3 din0..din15 dout0..dout15
     wl0..wl15 vrow0..vrow15
 
 Levels are read against half of the vdd column at the same instant.
 
-An access starts at a rising CLK edge where READY and REQ were high just before
-the edge; WE, ADDR and DIN are taken there too, as the sequencer samples them.
+An access starts at a rising CLK edge where RST_N, READY and REQ were high
+just before the edge; WE, ADDR and DIN are taken there too, as the sequencer samples them.
 It lasts four clock periods T (P1..P4), T being the median spacing of rising
 CLK edges. For every access:
 
 - wordline: exactly the wordline of its address rises above vdd/2 at some
   instant within the access, and no other (else one wl_error);
-- row supply: while that wordline is above vdd/2, the row supply of a read is
-  within 20 mV of vdd, and of a write within 20 mV of va, at every sample
-  (else one vrow_error);
+- row supply: while that wordline is fully open (above 90 % of vdd), the row
+  supply of a read is within 20 mV of vdd, and of a write within 20 mV of va,
+  at every sample (else one vrow_error). The wordline's own edges couple into
+  the row supply for a fraction of a nanosecond, which this leaves out; a row
+  left on Va, or a header that is weak or late, stays off for much longer;
 - a write stores its DIN in the checker's memory model;
 - a read compares DOUT, at mid-P4 (3.5 T after the start) and at the last
   sample before the access ends, with the model: each of the 16 bits is
@@ -46,7 +48,7 @@ class PatternError(Exception):
 
 
 def columns_needed():
-    names = ["time", "vdd", "va", "clk", "ready", "req", "we"]
+    names = ["time", "vdd", "va", "clk", "rst_n", "ready", "req", "we"]
     names += [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(BITS)]
     names += [f"dout{i}" for i in range(BITS)] + [f"wl{i}" for i in range(WORDS)]
     names += [f"vrow{i}" for i in range(WORDS)]
@@ -87,6 +89,11 @@ def _high(table, name, index):
     return table[name][index] > table["vdd"][index] / 2
 
 
+def _open(table, name, index):
+    """A wordline fully open: above 90 % of vdd."""
+    return table[name][index] > 0.9 * table["vdd"][index]
+
+
 def _index_before(times, instant):
     """The last sample at or before the instant."""
     low, high = 0, len(times) - 1
@@ -121,12 +128,12 @@ def check(table):
     accesses = []
     for edge in edges:
         before = edge - 1
-        if _high(table, "ready", before) and _high(table, "req", before):
+        if all(_high(table, pin, before) for pin in ("rst_n", "ready", "req")):
             address = sum(_high(table, f"addr{i}", before) << i for i in range(4))
             data = [int(_high(table, f"din{i}", before)) for i in range(BITS)]
             accesses.append((times[edge], _high(table, "we", before), address, data))
     if not accesses:
-        raise PatternError("no access started: READY and REQ were never high together at a rising clock edge")
+        raise PatternError("no access started: RST_N, READY and REQ were never high together at a rising clock edge")
     memory, figures = {}, dict(errors=0, bits_checked=0, wl_errors=0, vrow_errors=0, reads=0, writes=0)
     for start, write, address, data in accesses:
         end = start + 4 * period
@@ -136,7 +143,7 @@ def check(table):
         risen = [row for row in range(WORDS) if any(_high(table, f"wl{row}", i) for i in range(first, last + 1))]
         if risen != [address]:
             figures["wl_errors"] += 1
-        pulse = [i for i in range(first, last + 1) if _high(table, f"wl{address}", i)]
+        pulse = [i for i in range(first, last + 1) if _open(table, f"wl{address}", i)]
         target = "va" if write else "vdd"
         if not pulse or any(abs(table[f"vrow{address}"][i] - table[target][i]) > ROW_TOLERANCE for i in pulse):
             figures["vrow_errors"] += 1

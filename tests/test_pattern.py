@@ -43,6 +43,20 @@ def test_a_read_row_left_on_va_is_one_vrow_error():
     assert (got["vrow_errors"], got["errors"]) == (1, 0)
 
 
+def test_a_read_row_boosted_late_is_one_vrow_error():
+    got = figures("late_header")
+    assert (got["vrow_errors"], got["errors"]) == (1, 0)
+
+
+def test_coupling_while_the_wordline_rises_is_not_a_row_error():
+    assert figures("edge_coupling")["vrow_errors"] == 0
+
+
+def test_no_access_starts_in_reset():
+    got = figures("req_in_reset")
+    assert (got["reads"], got["writes"], got["errors"]) == (2, 2, 0)
+
+
 @pytest.mark.parametrize("case", ["not_checkerboard", "unwritten_read", "garbled", "missing_column"])
 def test_a_table_that_cannot_show_the_pattern_fails(case):
     with pytest.raises(pattern.PatternError):

@@ -19,7 +19,7 @@ def checkerboard(word):
 
 
 def table(case):
-    names = ["time", "vdd", "va", "clk", "ready", "req", "we"] + [f"addr{i}" for i in range(4)]
+    names = ["time", "vdd", "va", "clk", "rst_n", "ready", "req", "we"] + [f"addr{i}" for i in range(4)]
     names += [f"din{i}" for i in range(16)] + [f"dout{i}" for i in range(16)]
     names += [f"wl{i}" for i in range(16)] + [f"vrow{i}" for i in range(16)]
     rows = []
@@ -57,6 +57,14 @@ def table(case):
                     wl[extra] = VDD
             if not write_now and within < 3 * PERIOD and not (case == "row_on_va" and index == 3):
                 vrow[word_now] = VDD
+            # A read row whose header is late: on Va until 1.5 ns into the wordline pulse.
+            if case == "late_header" and index == 3 and within < PERIOD + 1.5e-9:
+                vrow[word_now] = VA
+            # The wordline's rising edge couples 50 mV into the row supply for
+            # the first half nanosecond of the pulse, while the wordline rises.
+            if case == "edge_coupling" and on and within < PERIOD + 0.5e-9:
+                vrow[word_now] -= 0.05
+                wl[word_now] = 0.6 * VDD
             # DOUT turns to the word 1 ns after SAE rises at mid-P3, or in the
             # last 1 ns of P4 in the late case.
             turn = 3.75 * PERIOD if case == "late_dout" else 2.5 * PERIOD + 1e-9
@@ -72,7 +80,12 @@ def table(case):
         if case == "unwritten_read" and nxt == 3:
             read_word = 7
         addr = [(read_word >> i) & 1 for i in range(4)]
-        row = [t, VDD, VA, clk, VDD * ready, VDD * req, VDD * write] + [VDD * a for a in addr]
+        # RST_N: low until 6 ns (the reset of a pattern run); REQ is high
+        # through it in the reset case, whose edges start no access.
+        rst_n = VDD if t >= 6e-9 else 0.0
+        if case == "req_in_reset" and t < 6e-9:
+            req = True
+        row = [t, VDD, VA, clk, rst_n, VDD * ready, VDD * req, VDD * write] + [VDD * a for a in addr]
         row += [VDD * d for d in din] + [VDD * d for d in dout] + wl + vrow
         rows.append(row)
     lines = [" ".join(names)] + [" ".join(f"{value:.6g}" for value in row) for row in rows]
@@ -83,8 +96,8 @@ def table(case):
     return "\n".join(lines) + "\n"
 
 
-CASES = ["good", "flipped_bit", "late_dout", "two_rows", "row_on_va", "not_checkerboard",
-         "unwritten_read", "garbled", "missing_column"]
+CASES = ["good", "flipped_bit", "late_dout", "two_rows", "row_on_va", "late_header", "edge_coupling",
+         "req_in_reset", "not_checkerboard", "unwritten_read", "garbled", "missing_column"]
 
 if __name__ == "__main__":
     import sys

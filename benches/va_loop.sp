@@ -1,0 +1,175 @@
+* korva-bank va_loop: stability of the Va buffer's unity-feedback loop.
+*
+* va_gen as built (string, OTA, reservoir, its wire loads; spice/va_gen.spice),
+* with the feedback wire cut between the OTA's output (va) and its inverting
+* input (inn), loaded by its next stage at idle: the 16 x 16 array with its
+* row headers (rows on VA) and the 16 columns (precharge on). Middlebrook's
+* double injection at the cut: a series voltage source vinj (inn = va + vinj)
+* and a shunt current source iinj into inn, one AC run each.
+*   Tv = -v(va) / v(inn)                      (voltage run)
+*   Ti = -i_y / i_x = i(vinj) / (1 - i(vinj)) (current run; i_y flows from
+*        va into the cut, i_x from the cut into inn)
+*   T  = (Tv Ti - 1) / (Tv + Ti + 2)
+* Printed, at codes 0 and 15 (the ends of the trim range):
+*   ugf0_mhz, ugf15_mhz  where |T| = 1
+*   pm0_deg, pm15_deg    180 + phase(T) there
+*   a0_db                |T| at 10 Hz at code 0
+*   pm_deg, ugf_mhz      the smaller phase margin of the two codes, and the
+*                        unity-gain frequency of that code
+*   itail_ua             the OTA's tail current (its only draw from VDD; the
+*                        trim inverters and the tree are static) at code 0
+* Each operating point comes from a 5 us transient (optran, set again after
+* every reset, which clears it) that starts from
+* the cells' checkerboard (retention_ic.spice, written for a bench that places
+* the array as xarr on the net va): Newton's method alone lands the 256
+* symmetric cells on their metastable point, where they would draw far more
+* than the OTA's tail from VA. The DC path through vinj keeps the loop closed
+* for the operating point.
+
+.include ../build/xschem/bitcell.spice
+.include ../build/xschem/rowhdr.spice
+.include ../build/xschem/precharge.spice
+.include ../build/xschem/senseamp.spice
+.include ../build/xschem/wrdrv.spice
+.include ../build/xschem/va_string.spice
+.include ../build/xschem/va_ota.spice
+.include ../build/xschem/va_res.spice
+.include ../array/array16x16.spice
+.include ../spice/column.spice
+.include ../trim/codes.spice
+.include retention_ic.spice
+
+.param code = 0
+.param isel = 0
+.param cb0 = {code - 2*floor(code/2)}
+.param cb1 = {floor(code/2) - 2*floor(code/4)}
+.param cb2 = {floor(code/4) - 2*floor(code/8)}
+.param cb3 = {floor(code/8)}
+
+vdd vdd 0 {vdd}
+vmva vdd vdd_va 0
+vref vref_src 0 {vref}
+rref vref_src vref 5k
+
+* TRIM through kit inverters, static at the code under test
+vntrim0 ntrim0 0 {vdd*(1-cb0)}
+vntrim1 ntrim1 0 {vdd*(1-cb1)}
+vntrim2 ntrim2 0 {vdd*(1-cb2)}
+vntrim3 ntrim3 0 {vdd*(1-cb3)}
+xit0 trim0 ntrim0 vdd 0 sg13g2_inv_1
+xit1 trim1 ntrim1 vdd 0 sg13g2_inv_1
+xit2 trim2 ntrim2 vdd 0 sg13g2_inv_1
+xit3 trim3 ntrim3 vdd 0 sg13g2_inv_1
+
+* va_gen's contents (spice/va_gen.spice), with the cut between va and inn
+xstr vref trim0 trim1 trim2 trim3 tap vdd_va 0 va_string
+xota tap inn va vref vdd_va 0 va_ota
+xres va 0 va_res
+xwtap tap 0 cparasitic c=5f
+xwva va 0 cparasitic c=20f
+vinj inn va dc 0 ac {1-isel}
+iinj 0 inn dc 0 ac {isel}
+
+* ---- the load at idle: rows on VA, precharge on, no access
+* Controls through kit inverters with their inputs at VDD: PRE_N, SAE, WR_EN,
+* DIN, every WL and BOOST low.
+xiwl wl_off vdd vdd 0 sg13g2_inv_1
+xiboost boost_off vdd vdd 0 sg13g2_inv_1
+xipre pre_n vdd vdd 0 sg13g2_inv_1
+xisae sae vdd vdd 0 sg13g2_inv_1
+xiwr wr_en vdd vdd 0 sg13g2_inv_1
+xidin din vdd vdd 0 sg13g2_inv_1
+xarr wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ boost_off boost_off boost_off boost_off boost_off boost_off boost_off boost_off
++ boost_off boost_off boost_off boost_off boost_off boost_off boost_off boost_off
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ va vdd 0 array16x16
+xcol0 pre_n sae wr_en din dout0 bl0 blb0 va vdd 0 column
+xcol1 pre_n sae wr_en din dout1 bl1 blb1 va vdd 0 column
+xcol2 pre_n sae wr_en din dout2 bl2 blb2 va vdd 0 column
+xcol3 pre_n sae wr_en din dout3 bl3 blb3 va vdd 0 column
+xcol4 pre_n sae wr_en din dout4 bl4 blb4 va vdd 0 column
+xcol5 pre_n sae wr_en din dout5 bl5 blb5 va vdd 0 column
+xcol6 pre_n sae wr_en din dout6 bl6 blb6 va vdd 0 column
+xcol7 pre_n sae wr_en din dout7 bl7 blb7 va vdd 0 column
+xcol8 pre_n sae wr_en din dout8 bl8 blb8 va vdd 0 column
+xcol9 pre_n sae wr_en din dout9 bl9 blb9 va vdd 0 column
+xcol10 pre_n sae wr_en din dout10 bl10 blb10 va vdd 0 column
+xcol11 pre_n sae wr_en din dout11 bl11 blb11 va vdd 0 column
+xcol12 pre_n sae wr_en din dout12 bl12 blb12 va vdd 0 column
+xcol13 pre_n sae wr_en din dout13 bl13 blb13 va vdd 0 column
+xcol14 pre_n sae wr_en din dout14 bl14 blb14 va vdd 0 column
+xcol15 pre_n sae wr_en din dout15 bl15 blb15 va vdd 0 column
+* DOUT loaded by its next stage
+xlo0 lo0 dout0 vdd 0 sg13g2_inv_1
+xlo1 lo1 dout1 vdd 0 sg13g2_inv_1
+xlo2 lo2 dout2 vdd 0 sg13g2_inv_1
+xlo3 lo3 dout3 vdd 0 sg13g2_inv_1
+xlo4 lo4 dout4 vdd 0 sg13g2_inv_1
+xlo5 lo5 dout5 vdd 0 sg13g2_inv_1
+xlo6 lo6 dout6 vdd 0 sg13g2_inv_1
+xlo7 lo7 dout7 vdd 0 sg13g2_inv_1
+xlo8 lo8 dout8 vdd 0 sg13g2_inv_1
+xlo9 lo9 dout9 vdd 0 sg13g2_inv_1
+xlo10 lo10 dout10 vdd 0 sg13g2_inv_1
+xlo11 lo11 dout11 vdd 0 sg13g2_inv_1
+xlo12 lo12 dout12 vdd 0 sg13g2_inv_1
+xlo13 lo13 dout13 vdd 0 sg13g2_inv_1
+xlo14 lo14 dout14 vdd 0 sg13g2_inv_1
+xlo15 lo15 dout15 vdd 0 sg13g2_inv_1
+
+.save v(va) v(inn) i(vinj) i(vmva)
+
+.control
+optran 0 0 0 10n 5u 0
+op
+let itail_ua = 1e6*i(vmva)
+print itail_ua
+* code 0: voltage run (ac1), then current run (ac2)
+ac dec 20 10 10g
+let tv = -v(va)/v(inn)
+alterparam isel = 1
+reset
+optran 0 0 0 10n 5u 0
+ac dec 20 10 10g
+let ti = i(vinj)/(1 - i(vinj))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf0 when tdb=0 fall=1
+meas ac ph0 find tph at=ugf0
+meas ac a0_db find tdb at=10
+let pm0_deg = 180 + ph0
+let ugf0_mhz = ugf0/1e6
+print a0_db ugf0_mhz pm0_deg
+* code 15: voltage run (ac3), then current run (ac4)
+alterparam isel = 0
+alterparam code = 15
+reset
+optran 0 0 0 10n 5u 0
+ac dec 20 10 10g
+let tv = -v(va)/v(inn)
+alterparam isel = 1
+reset
+optran 0 0 0 10n 5u 0
+ac dec 20 10 10g
+let ti = i(vinj)/(1 - i(vinj))
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf15 when tdb=0 fall=1
+meas ac ph15 find tph at=ugf15
+let pm15_deg = 180 + ph15
+let ugf15_mhz = ugf15/1e6
+print ugf15_mhz pm15_deg
+let pm_deg = ac2.pm0_deg
+let ugf_mhz = ac2.ugf0_mhz
+if pm15_deg < ac2.pm0_deg
+  let pm_deg = pm15_deg
+  let ugf_mhz = ugf15_mhz
+end
+print pm_deg ugf_mhz
+.endc
+.end

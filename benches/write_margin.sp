@@ -1,0 +1,83 @@
+* korva-bank write_margin: write margin of the bitcell on Va, after trim.
+*
+* The cell writes as its row does: VROW on Va, WL at VDD. VROW and the high
+* bitline are held by stiff bench sources at va_gen's own operating point at
+* the corner's trim code (idle), then at that Va - 40 mV (busy, R1); va_gen
+* stands in the deck, fed as the macro feeds it (TRIM through kit inverters,
+* VREF through 5 kOhm), unconnected to the cell.
+*
+* At each level one slow transient, started by .ic in the old state Q = 1
+* (R3: the low bitline only ever moves down from Va, never a DC sweep up):
+*   0.2 us to 4.2 us  BL ramps from the level to 0 (about 0.2 mV/ns), BLB held:
+*                     the cell flips to Q = 0 at some BL voltage
+*   4.4 us to 4.5 us  BL back to the level
+*   4.7 us to 8.7 us  BLB ramps from the level to 0, BL held: the cell flips
+*                     back to Q = 1
+* The table wm_LEVEL.dat (run folder) holds the bitlines, Q, QB, VROW, WL and
+* the set level; the post, korva/flip.py, finds where each flip happens: the
+* low bitline's voltage there is the margin (the highest low-bitline voltage
+* that still flips the cell), the worse side and the worse level count.
+
+.include ../build/xschem/bitcell.spice
+.include ../build/xschem/va_string.spice
+.include ../build/xschem/va_ota.spice
+.include ../build/xschem/va_res.spice
+.include ../spice/va_gen.spice
+.include ../trim/codes.spice
+
+vdd vdd 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref 5k
+
+* ---- va_gen at the corner's code, TRIM through kit inverters
+vntrim0 ntrim0 0 {vdd*(1-trim_b0)}
+vntrim1 ntrim1 0 {vdd*(1-trim_b1)}
+vntrim2 ntrim2 0 {vdd*(1-trim_b2)}
+vntrim3 ntrim3 0 {vdd*(1-trim_b3)}
+xit0 trim0 ntrim0 vdd 0 sg13g2_inv_1
+xit1 trim1 ntrim1 vdd 0 sg13g2_inv_1
+xit2 trim2 ntrim2 vdd 0 sg13g2_inv_1
+xit3 trim3 ntrim3 vdd 0 sg13g2_inv_1
+xva vref trim0 trim1 trim2 trim3 va vdd 0 va_gen
+
+* ---- the cell, with the definition's held nodes
+* lev: the level (altered in .control); ramps: 0 = held at the level, 1 = at 0 V
+vlev lev 0 0.8
+vrampa rampa 0 pwl(0 0 0.2u 0 4.2u 1 4.4u 1 4.5u 0)
+vrampb rampb 0 pwl(0 0 4.7u 0 8.7u 1 8.8u 1)
+brow vrow 0 v = v(lev)
+bbl bl 0 v = v(lev) * (1 - v(rampa))
+bblb blb 0 v = v(lev) * (1 - v(rampb))
+vwl wl 0 {vdd}
+xcell bl blb wl vrow vdd 0 q qb bitcell
+.ic v(q)=0.75 v(qb)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let va_op = v(va)
+set va_set = "$&va_op"
+let busy_op = va_op - 0.04
+set busy_set = "$&busy_op"
+foreach k 1 2
+  if $k = 1
+    set level = idle
+    set bias = $va_set
+  else
+    set level = busy
+    set bias = $busy_set
+  end
+  alter vlev dc = $bias
+  tran 2n 8.8u 0 2n
+  let bl = v(bl)
+  let blb = v(blb)
+  let q = v(q)
+  let qb = v(qb)
+  let vrow = v(vrow)
+  let wl = v(wl)
+  let bias = q*0 + $bias
+  let va = q*0 + $va_set
+  wrdata wm_{$level}.dat bl blb q qb vrow wl bias va
+end
+.endc
