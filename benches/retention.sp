@@ -100,6 +100,25 @@ xit2 trim2 ntrim2 vdrv 0 sg13g2_inv_1
 xit3 trim3 ntrim3 vdrv 0 sg13g2_inv_1
 xlo0 lo0 dout0 vdrv 0 sg13g2_inv_1
 
+* The output latches start at 0, as after a read of zeros, not at their
+* metastable middle, which an operating point can find.
+.ic v(dout0)=0
+.ic v(dout1)=0
+.ic v(dout2)=0
+.ic v(dout3)=0
+.ic v(dout4)=0
+.ic v(dout5)=0
+.ic v(dout6)=0
+.ic v(dout7)=0
+.ic v(dout8)=0
+.ic v(dout9)=0
+.ic v(dout10)=0
+.ic v(dout11)=0
+.ic v(dout12)=0
+.ic v(dout13)=0
+.ic v(dout14)=0
+.ic v(dout15)=0
+
 .save i(vmva) i(vdda) i(vddp) i(vddg) v(va)
 .tran 1n 200n
 .meas tran i_va avg i(vmva) from=100n to=200n

@@ -16,11 +16,15 @@ CLK edges. For every access:
 
 - wordline: exactly the wordline of its address rises above vdd/2 at some
   instant within the access, and no other (else one wl_error);
-- row supply: while that wordline is fully open (above 90 % of vdd), the row
-  supply of a read is within 20 mV of vdd, and of a write within 20 mV of va,
-  at every sample (else one vrow_error). The wordline's own edges couple into
-  the row supply for a fraction of a nanosecond, which this leaves out; a row
-  left on Va, or a header that is weak or late, stays off for much longer;
+- row supply: the row supply of a read must be within 20 mV of vdd, and of a
+  write within 20 mV of va (else one vrow_error), at two times: at the last
+  sample before the wordline starts to rise (above 10 % of vdd), so the row
+  is on its supply before the wordline opens; and at every sample from
+  1 ns after the wordline is fully open (above 90 % of vdd) until it
+  closes, so the header holds it there. The first nanosecond of the open
+  wordline is left out: its rising edge couples into the row supply (up to
+  80 mV for 0.6 ns, with the cells of a written row flipping), which a row
+  left on Va, or a header that is late or weak, does not resemble;
 - a write stores its DIN in the checker's memory model;
 - a read compares DOUT, at mid-P4 (3.5 T after the start) and at the last
   sample before the access ends, with the model: each of the 16 bits is
@@ -41,6 +45,7 @@ from pathlib import Path
 BITS = 16
 WORDS = 16
 ROW_TOLERANCE = 0.020  # V: a row's supply against vdd (read) or va (write)
+EDGE_ALLOWANCE = 1e-9  # s: after the wordline opens, left to its edge's coupling
 
 
 class PatternError(Exception):
@@ -94,6 +99,26 @@ def _open(table, name, index):
     return table[name][index] > 0.9 * table["vdd"][index]
 
 
+def _rising(table, name, index):
+    """A wordline that has started to rise: above 10 % of vdd."""
+    return table[name][index] > 0.1 * table["vdd"][index]
+
+
+def row_supply_held(table, row, first, last, target):
+    """Whether row's supply stands within ROW_TOLERANCE of the target column
+    before its wordline rises and while it is open (after the edge allowance)."""
+    times, wordline, supply = table["time"], f"wl{row}", table[f"vrow{row}"]
+    rise = next((i for i in range(first, last + 1) if _rising(table, wordline, i)), None)
+    opened = next((i for i in range(first, last + 1) if _open(table, wordline, i)), None)
+    if rise is None or opened is None or rise == 0:
+        return False
+    checked = [rise - 1] + [i for i in range(opened, last + 1)
+                            if _open(table, wordline, i) and times[i] >= times[opened] + EDGE_ALLOWANCE]
+    if len(checked) < 2:
+        return False
+    return all(abs(supply[i] - table[target][i]) <= ROW_TOLERANCE for i in checked)
+
+
 def _index_before(times, instant):
     """The last sample at or before the instant."""
     low, high = 0, len(times) - 1
@@ -143,9 +168,7 @@ def check(table):
         risen = [row for row in range(WORDS) if any(_high(table, f"wl{row}", i) for i in range(first, last + 1))]
         if risen != [address]:
             figures["wl_errors"] += 1
-        pulse = [i for i in range(first, last + 1) if _open(table, f"wl{address}", i)]
-        target = "va" if write else "vdd"
-        if not pulse or any(abs(table[f"vrow{address}"][i] - table[target][i]) > ROW_TOLERANCE for i in pulse):
+        if not row_supply_held(table, address, first, last, "va" if write else "vdd"):
             figures["vrow_errors"] += 1
         if write:
             figures["writes"] += 1

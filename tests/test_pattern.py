@@ -48,7 +48,15 @@ def test_a_read_row_boosted_late_is_one_vrow_error():
     assert (got["vrow_errors"], got["errors"]) == (1, 0)
 
 
-def test_coupling_while_the_wordline_rises_is_not_a_row_error():
+def test_a_weak_read_header_is_one_vrow_error():
+    assert figures("weak_header")["vrow_errors"] == 1
+
+
+def test_a_write_row_off_va_while_open_is_one_vrow_error():
+    assert figures("write_row_sags")["vrow_errors"] == 1
+
+
+def test_coupling_while_the_wordline_opens_is_not_a_row_error():
     assert figures("edge_coupling")["vrow_errors"] == 0
 
 

@@ -61,10 +61,19 @@ def table(case):
             if case == "late_header" and index == 3 and within < PERIOD + 1.5e-9:
                 vrow[word_now] = VA
             # The wordline's rising edge couples 50 mV into the row supply for
-            # the first half nanosecond of the pulse, while the wordline rises.
+            # the first half nanosecond of the pulse, while the wordline rises,
+            # and 80 mV for the next half nanosecond, once it is open.
             if case == "edge_coupling" and on and within < PERIOD + 0.5e-9:
                 vrow[word_now] -= 0.05
                 wl[word_now] = 0.6 * VDD
+            elif case == "edge_coupling" and on and within < PERIOD + 1e-9:
+                vrow[word_now] -= 0.08
+            # A weak header: the read row 30 mV under VDD all through.
+            if case == "weak_header" and index == 3 and not write_now and within < 3 * PERIOD:
+                vrow[word_now] = VDD - 0.03
+            # A write row left 30 mV under Va once its wordline has been open 2 ns.
+            if case == "write_row_sags" and index == 1 and on and within >= PERIOD + 2e-9:
+                vrow[word_now] = VA - 0.03
             # DOUT turns to the word 1 ns after SAE rises at mid-P3, or in the
             # last 1 ns of P4 in the late case.
             turn = 3.75 * PERIOD if case == "late_dout" else 2.5 * PERIOD + 1e-9
@@ -96,7 +105,8 @@ def table(case):
     return "\n".join(lines) + "\n"
 
 
-CASES = ["good", "flipped_bit", "late_dout", "two_rows", "row_on_va", "late_header", "edge_coupling",
+CASES = ["good", "flipped_bit", "late_dout", "two_rows", "row_on_va", "late_header", "weak_header",
+         "write_row_sags", "edge_coupling",
          "req_in_reset", "not_checkerboard", "unwritten_read", "garbled", "missing_column"]
 
 if __name__ == "__main__":

@@ -1,0 +1,80 @@
+# Design failures
+
+Each failure met while building korva-bank: what failed, its cause, its fix.
+Figures are from the schematic (ngspice through `signoff sim`) unless a
+line says otherwise.
+
+## Cell and column
+
+1. **Sense amplifier hysteresis.** The first output latch (NAND2 pair on the
+   StrongARM outputs) biased each decision toward DOUT's last state by about
+   19 mV. Cause: which of the two latch outputs carried the larger gate load
+   depended on the state that the output latch held. Fix: an inverter on each
+   latch output, feeding a NOR2 output latch; hysteresis 3.6 mV.
+2. **Sense amplifier offset over budget.** Offset sigma 14.7 mV against 12 mV
+   (30 mismatch samples, scratch bench). Cause: input pair 1.2/0.25 and latch
+   NMOS 0.5/0.13 too small. Fix: input pair 2.0/0.25, latch NMOS 1.0/0.25;
+   9.8 mV.
+3. **write_margin samples gave no value.** 24 of 50 samples at tt reported
+   "never flips back". Cause: a cell that cannot hold Q = 0 with its wordline
+   high at the busy level flips back while its bitline returns, before the
+   other bitline's ramp; the flip finder searched only after it. Fix: the
+   finder searches from the end of the bitline's descent, so that side's
+   margin is its level; test case `flip_back_on_release`.
+4. **Flip finder misread a held-bitline fault.** Ramp windows were found at a
+   1 mV threshold, so a 2 mV shift of the held bitline looked like a second
+   ramp. Fix: ramp windows at 10 mV; the 1 mV hold check (R2) stays.
+5. **A planted fault that the design outgrew.** Drawing the access devices
+   at the pull-down's width (beta ratio 1) leaves read SNM at 146.6 mV at
+   fs_hot and 213.2 mV at tt, above the 120 mV limit: with the bitlines at Va
+   and the cell at VDD the cell holds. The fault stays, unmet, in
+   signoff/pending; a second fault that the row does catch was added beside it
+   (see docs/review.md).
+
+## Va generator
+
+6. **Va - tap at code 15, 1.08 V (R7).** -23 mV at fs_hot with the first OTA
+   (PMOS mirror 80/1, input pair 10/1). Cause: low gain (the kit's NMOS is
+   DIBL-limited: intrinsic gain 30 to 50 even at L = 2 to 8 um) and the output
+   PMOS near triode with 0.18 V across it. Attempts: PMOS 160/2 with NMOS 20/4
+   gave -12.6 mV (ss_cold); PMOS 320/1 with NMOS 20/4, -10.5 mV; the built
+   design, -10.2 mV. Still over 3 mV: listed in signoff/pending.
+7. **va_loop's operating point put every cell at its metastable point**
+   (Q = QB = 0.31 V), loading VA with 76 uA. Cause: ngspice applies .ic only
+   to a transient's operating point. Fix: the benches start from .nodeset
+   values (and the va benches from an operating point found by a transient).
+8. **Tail current low after a 1 us optran.** 57.6 uA against 68.5 uA. Cause:
+   the tail bias settles in about 2 us (1.1 MOhm into the tail mirror's gate
+   capacitance). Fix: 5 us.
+9. **va_startup: 'Timestep too small' at ss_cold** while all 256 cells
+   resolved together at power-up. Fix: start from the operating point, and
+   reltol 1e-4 in that deck.
+10. **Va sags 43.5 mV (code 0) and 53.6 mV (code 15) under 50 MHz traffic at
+    tt** (va_busy), over the 40 mV that snm_read and write_margin assume (R1).
+    Cause: the input pair (20/4 um at 34 uA) is in strong inversion, so its
+    gm is about 0.27 mS (unity-gain frequency 2.15 MHz on 14.4 pF), and the
+    ~10 uA mean recharge current needs about 35 mV of input error on top of
+    the reservoir's 13 to 16 mV sawtooth.
+
+## Whole macro and benches
+
+11. **The pattern run took 24 minutes at 0.96 V and more at 1.2 V**, over the
+    20 minutes a run may take (R11). Causes: ngspice's default Sparse solver
+    spent most of the transient's operating point (4.5 minutes of gmin
+    stepping with the 512 cell nodes held by .ic) and a third of each
+    transient iteration factoring the macro's 14,000-equation matrix. Fix:
+    the KLU solver: the operating point in 46 s, and 100 ns of the macro in
+    2.6 minutes instead of 5.2. (Starting the cells from .nodeset in place of
+    .ic was tried and dropped: after gmin stepping every cell sat at its
+    metastable middle, 0.33 V on both nodes. The pattern run now counts the
+    cells off the inverse pattern at 0.1 ns, start_errors.)
+12. **The column output latch starts metastable in an operating point.** At
+    idle with no SAE pulse, DOUT sat at 0.59 V and each column drew 16 uA
+    through the latch's gates (retention bench, periphery current). Cause: a
+    bistable latch with both set inputs idle has a middle solution, which the
+    operating point can find. Fix: the benches that never read start the
+    DOUT nodes at 0 (.nodeset); in the macro the first read sets them.
+13. **The pattern checker counted an access in reset.** The first run showed
+    17 writes for 16: REQ was high during reset and READY is high in reset.
+    Cause: the checker did not look at RST_N. Fix: an access starts only
+    where RST_N was high before the edge (test case `req_in_reset`).
