@@ -179,5 +179,8 @@ wrdata pattern.dat vdd va clk rst_n ready req we addr0 addr1 addr2 addr3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vrow0 vrow1 vrow2 vrow3 vrow4 vrow5 vrow6 vrow7 vrow8 vrow9 vrow10 vrow11 vrow12 vrow13 vrow14 vrow15
+* Leave here: in batch mode ngspice would otherwise run the whole analysis a
+* second time, for the .meas line of the start check.
+quit
 .endc
 .end

@@ -49,4 +49,36 @@ xcol12 PRE_N SAE WR_EN D12 DOUT12 bl12 blb12 va VDD VSS column
 xcol13 PRE_N SAE WR_EN D13 DOUT13 bl13 blb13 va VDD VSS column
 xcol14 PRE_N SAE WR_EN D14 DOUT14 bl14 blb14 va VDD VSS column
 xcol15 PRE_N SAE WR_EN D15 DOUT15 bl15 blb15 va VDD VSS column
+
+* Estimated wire loads of the control and data routes (kit cparasitic,
+* ~0.15 fF/um of Metal2): PRE_N, SAE and WR_EN run from the sequencer along
+* the 16 columns (~48 um of column pitch plus ~80 um of route): 20 fF each.
+* Each D runs ~70 um to its column: 10 fF. The address and the two row
+* controls run ~60 um to the decoder (the decoder carries its own column
+* wire): 10 fF each.
+xwpre PRE_N VSS cparasitic c=20f
+xwsae SAE VSS cparasitic c=20f
+xwwr WR_EN VSS cparasitic c=20f
+xwwl WL_EN VSS cparasitic c=10f
+xwbo BOOST_EN VSS cparasitic c=10f
+xwa0 A0 VSS cparasitic c=10f
+xwa1 A1 VSS cparasitic c=10f
+xwa2 A2 VSS cparasitic c=10f
+xwa3 A3 VSS cparasitic c=10f
+xwd0 D0 VSS cparasitic c=10f
+xwd1 D1 VSS cparasitic c=10f
+xwd2 D2 VSS cparasitic c=10f
+xwd3 D3 VSS cparasitic c=10f
+xwd4 D4 VSS cparasitic c=10f
+xwd5 D5 VSS cparasitic c=10f
+xwd6 D6 VSS cparasitic c=10f
+xwd7 D7 VSS cparasitic c=10f
+xwd8 D8 VSS cparasitic c=10f
+xwd9 D9 VSS cparasitic c=10f
+xwd10 D10 VSS cparasitic c=10f
+xwd11 D11 VSS cparasitic c=10f
+xwd12 D12 VSS cparasitic c=10f
+xwd13 D13 VSS cparasitic c=10f
+xwd14 D14 VSS cparasitic c=10f
+xwd15 D15 VSS cparasitic c=10f
 .ends korva_core

@@ -75,9 +75,11 @@ C {lab_pin.sym} 960 -410 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 920 -380 0 0 {name=l42 lab=GA}
 C {lab_pin.sym} 960 -350 0 0 {name=l43 lab=VROW}
 C {lab_pin.sym} 960 -380 0 0 {name=l44 lab=VDD}
-T {VA header 1.0/0.13: returns the row to VA in P4 and carries the
-write and retention current of the row's 16 cells} 900 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -180 0 0 {name=MPA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VA header 2.0/0.13: returns the row to VA in P4 and carries the
+write and retention current of the row's 16 cells; at 1.0 um the cells'
+flipping in a write pulled the row 26 mV under VA for over 1 ns at ss_cold
+(its gate sees only -Va). On in idle, so its width costs no leakage} 900 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -180 0 0 {name=MPA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -210 0 0 {name=l45 lab=VA}
 C {lab_pin.sym} 920 -180 0 0 {name=l46 lab=GB}
 C {lab_pin.sym} 960 -150 0 0 {name=l47 lab=VROW}

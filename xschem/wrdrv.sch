@@ -7,7 +7,10 @@ E {}
 T {korva-bank write driver. Ports: WR_EN DIN BL BLB VA VDD VSS.
 While WR_EN is high, an NMOS pair pulls the 0 side to VSS: BLB for DIN = 1
 (writes Q = 1), BL for DIN = 0. A cross-coupled PMOS pair to VA holds the other
-side at VA. n-wells on VDD.} -40 -560 0 0 0.3 0.3 {}
+side at VA, through an enable PMOS that is on only while WR_EN is high: in a
+read the pair would hold the undischarged bitline at VA, and the read row's
+cells (on VDD) would feed it through their pull-ups and access devices, which
+sagged the read row's supply by 55 mV at ff_hot. n-wells on VDD.} -40 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=WR_EN}
 C {ipin.sym} -300 -370 0 0 {name=p2 lab=DIN}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=BL}
@@ -52,12 +55,30 @@ C {lab_pin.sym} 520 -180 0 0 {name=l24 lab=VSS}
 T {cross-coupled 0.40/0.13: once one side falls, the other is held at VA
 against the cell's pull on it; off (gate at VA) on the falling side} 700 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -380 0 0 {name=MP1 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -410 0 0 {name=l25 lab=VA}
+C {lab_pin.sym} 720 -410 0 0 {name=l25 lab=VAS}
 C {lab_pin.sym} 680 -380 0 0 {name=l26 lab=BLB}
 C {lab_pin.sym} 720 -350 0 0 {name=l27 lab=BL}
 C {lab_pin.sym} 720 -380 0 0 {name=l28 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -380 0 0 {name=MP2 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -410 0 0 {name=l29 lab=VA}
+C {lab_pin.sym} 920 -410 0 0 {name=l29 lab=VAS}
 C {lab_pin.sym} 880 -380 0 0 {name=l30 lab=BL}
 C {lab_pin.sym} 920 -350 0 0 {name=l31 lab=BLB}
 C {lab_pin.sym} 920 -380 0 0 {name=l32 lab=VDD}
+T {enable inverter 0.30 n / 0.30 p: WR_ENB for the enable PMOS} 1100 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -580 0 0 {name=MPW l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -610 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 1080 -580 0 0 {name=l34 lab=WR_EN}
+C {lab_pin.sym} 1120 -550 0 0 {name=l35 lab=WR_ENB}
+C {lab_pin.sym} 1120 -580 0 0 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -480 0 0 {name=MNW l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -510 0 0 {name=l37 lab=WR_ENB}
+C {lab_pin.sym} 1080 -480 0 0 {name=l38 lab=WR_EN}
+C {lab_pin.sym} 1120 -450 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 1120 -480 0 0 {name=l40 lab=VSS}
+T {enable PMOS 0.80/0.13: twice the pair's width, so the pair still holds
+the high side at VA in a write; gate WR_ENB, off in reads and idle} 1300 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 0 0 {name=MPE l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -610 0 0 {name=l41 lab=VA}
+C {lab_pin.sym} 1280 -580 0 0 {name=l42 lab=WR_ENB}
+C {lab_pin.sym} 1320 -550 0 0 {name=l43 lab=VAS}
+C {lab_pin.sym} 1320 -580 0 0 {name=l44 lab=VDD}

@@ -78,3 +78,19 @@ line says otherwise.
     17 writes for 16: REQ was high during reset and READY is high in reset.
     Cause: the checker did not look at RST_N. Fix: an access starts only
     where RST_N was high before the edge (test case `req_in_reset`).
+14. **The pattern run simulated the macro twice.** Its run logs showed two
+    analyses. Cause: in batch mode ngspice runs the deck's analysis once more
+    after the .control block when the netlist holds a .meas line (here the
+    start check's). Fix: the pattern deck's .control block ends with `quit`;
+    one run of the macro now takes about half the time it seemed to.
+15. **The read row's supply sagged 40 to 55 mV under VDD at ff_hot** (pattern
+    run, row supply check). Cause: the write driver's cross-coupled PMOS pair
+    held the undischarged bitline at VA in reads too, so the read row's cells,
+    on VDD, fed it through their pull-ups and access devices, through the
+    1.0 um VDD header. Fix: the pair reaches VA through an enable PMOS that is
+    on only while WR_EN is high (wrdrv); in a read the undischarged bitline
+    floats and the path stops.
+16. **The write row's supply dipped 21 to 26 mV under VA for over 1 ns at
+    ss_cold** while its cells flipped (pattern run). Cause: the 1.0 um VA
+    header, with only -Va on its gate. Fix: VA header 2.0 um (it is on in
+    idle, so its width costs no leakage).
