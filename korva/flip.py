@@ -31,9 +31,10 @@ written to 1 through BLB).
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
+
+from korva import wrdata
 
 import numpy as np
 
@@ -49,33 +50,9 @@ class FlipError(Exception):
 
 def read_table(path):
     """{column: numpy array}, time first, from a wrdata table with a header line."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlipError(f"no table at {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 11:
-        raise FlipError(f"{path} holds fewer than ten points")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in header[1:]]
-    if missing:
-        raise FlipError(f"{path} lacks the columns {' '.join(missing)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise FlipError(f"{path} line {number}: {len(words)} fields, the header has {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise FlipError(f"{path} line {number} is not numbers: {' '.join(words)[:80]}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FlipError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise FlipError(f"{path}: time does not rise at every line")
-    table = {name: data[:, header.index(name)] for name in header[1:]}
-    table["time"] = data[:, 0]
+    table = wrdata.read(path, COLUMNS, FlipError, min_points=10, rising=True)
+    table["time"] = next(iter(table.values()))
     return table
-
 
 def _window(low):
     """(first, last) index of the one run of True in low."""
@@ -165,12 +142,7 @@ def main(argv=None):
     except FlipError as error:
         print(f"flip finder: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"flip finder: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.2f}")
-    return 0
+    return wrdata.print_figures(result, "flip finder")
 
 
 if __name__ == "__main__":

@@ -38,9 +38,10 @@ line that is not numbers, or a table with no access.
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
+
+from korva import wrdata
 
 BITS = 16
 WORDS = 16
@@ -61,34 +62,9 @@ def columns_needed():
 
 
 def read_table(path):
-    """{column name: list of floats}, from a wrdata file with a header line."""
-    path = Path(path)
-    if not path.is_file():
-        raise PatternError(f"no waveform table at {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise PatternError(f"{path} holds no waveform")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in columns_needed() if name not in header]
-    if missing:
-        raise PatternError(f"{path} lacks the columns {' '.join(missing[:8])}")
-    table = {name: [] for name in header}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise PatternError(f"{path} line {number}: {len(words)} fields, the header has {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise PatternError(f"{path} line {number} is not numbers: {' '.join(words)[:80]}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PatternError(f"{path} line {number} holds a value that is not finite")
-        for name, value in zip(header, values):
-            table[name].append(value)
-    times = table["time"]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise PatternError(f"{path}: time does not rise at every line")
+    """{column name: numpy array}, from a wrdata file with a header line."""
+    table = wrdata.read(path, columns_needed(), PatternError, min_points=2, rising=True, scale="time")
     return table
-
 
 def _high(table, name, index):
     return table[name][index] > table["vdd"][index] / 2

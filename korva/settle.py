@@ -38,6 +38,8 @@ import math
 import sys
 from pathlib import Path
 
+from korva import wrdata
+
 import numpy as np
 
 FILE = "va_settle.dat"
@@ -55,34 +57,8 @@ class SettleError(Exception):
 
 def read_record(path, columns):
     """{column: numpy array} from a wrdata table with a header line; time strictly rising."""
-    path = Path(path)
-    if not path.is_file():
-        raise SettleError(f"no record at {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < MIN_POINTS + 1:
-        raise SettleError(f"{path} holds fewer than {MIN_POINTS} points")
-    header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise SettleError(f"{path}: the first column is {header[0]!r}, not time")
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise SettleError(f"{path} has no column {', '.join(missing)} (header: {' '.join(header)})")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise SettleError(f"{path} line {number}: {len(words)} values under {len(header)} names")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SettleError(f"{path} line {number}: not a number: {' '.join(words)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SettleError(f"{path} line {number}: a value is not finite")
-        rows.append(values)
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise SettleError(f"{path}: time does not rise at every line")
-    return {name: table[:, header.index(name)] for name in ["time", *columns]}
-
+    table = wrdata.read(path, columns, SettleError, min_points=MIN_POINTS, rising=True, scale="time", noun="record")
+    return {name: table[name] for name in ["time", *columns]}
 
 def crossings(time, wave, level):
     """[(time, +1 rising or -1 falling)] where wave crosses level, interpolated."""

@@ -31,9 +31,10 @@ Q is high).
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
+
+from korva import wrdata
 
 import numpy as np
 
@@ -50,29 +51,7 @@ class SnmError(Exception):
 
 def read_table(path):
     """{column: numpy array} from a wrdata table with a header line."""
-    path = Path(path)
-    if not path.is_file():
-        raise SnmError(f"no table at {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 11:
-        raise SnmError(f"{path} holds fewer than ten points")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise SnmError(f"{path} lacks the columns {' '.join(missing)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise SnmError(f"{path} line {number}: {len(words)} fields, the header has {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise SnmError(f"{path} line {number} is not numbers: {' '.join(words)[:80]}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SnmError(f"{path} holds a value that is not finite")
-    return {name: data[:, header.index(name)] for name in header}
-
+    return wrdata.read(path, COLUMNS, SnmError, min_points=10)
 
 def check_bias(table, name):
     """Fail if a held node moved more than 1 mV from its set value."""
@@ -173,12 +152,7 @@ def main(argv=None):
     except SnmError as error:
         print(f"snm extractor: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"snm extractor: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.2f}")
-    return 0
+    return wrdata.print_figures(result, "snm extractor")
 
 
 if __name__ == "__main__":
