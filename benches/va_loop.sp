@@ -122,6 +122,11 @@ xlo15 lo15 dout15 vdd 0 sg13g2_inv_1
 
 .save v(va) v(inn) i(vinj) i(vmva)
 
+* Sparse, not the configuration's KLU: with KLU this deck's transient
+* operating point (optran) stops at "timestep too small" at every corner,
+* while Sparse settles it; the deck is small and its runs are short.
+.options sparse
+
 .control
 optran 0 0 0 10n 5u 0
 op

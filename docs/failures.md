@@ -37,8 +37,12 @@ line says otherwise.
    (PMOS mirror 80/1, input pair 10/1). Cause: low gain (the kit's NMOS is
    DIBL-limited: intrinsic gain 30 to 50 even at L = 2 to 8 um) and the output
    PMOS near triode with 0.18 V across it. Attempts: PMOS 160/2 with NMOS 20/4
-   gave -12.6 mV (ss_cold); PMOS 320/1 with NMOS 20/4, -10.5 mV; the built
-   design, -10.2 mV. Still over 3 mV: listed in signoff/pending.
+   gave -12.6 mV (ss_cold); PMOS 320/1 with NMOS 20/4, -10.5 mV; PMOS 320/1
+   with the tail from VREF, -10.2 mV; the wider pair that entry 10 needs
+   (120/2.5, mirror 400/1.5), -14.4 mV at fs_hot. Still over 3 mV: listed in
+   signoff/pending. The gain a five-transistor OTA on this kit's NMOS can
+   give looks short of it; a gain stage more (a cascode or a second stage)
+   is the next step.
 7. **va_loop's operating point put every cell at its metastable point**
    (Q = QB = 0.31 V), loading VA with 76 uA. Cause: ngspice applies .ic only
    to a transient's operating point. Fix: the benches start from .nodeset
@@ -54,7 +58,14 @@ line says otherwise.
     Cause: the input pair (20/4 um at 34 uA) is in strong inversion, so its
     gm is about 0.27 mS (unity-gain frequency 2.15 MHz on 14.4 pF), and the
     ~10 uA mean recharge current needs about 35 mV of input error on top of
-    the reservoir's 13 to 16 mV sawtooth.
+    the reservoir's 13 to 16 mV sawtooth. Fix: a wider, weakly inverted
+    input pair (gm 0.83 mS at tt). Attempts (va_busy, worst corner):
+    160/1 um pair with a 640/0.5 um mirror sagged 28 mV at most but left
+    Va 15.7 mV above its tap at ff_hot, 1.32 V (va_startup missed its
+    10 mV); 100/2.5 um on 80 tail units held va_startup but sagged 43.9 mV
+    at fs_hot; built: 120/2.5 um, mirror 400/1.5 um, 100 tail units, 37.1 mV
+    at fs_hot, 32.2 mV at tt. Va - tap at code 15, 1.08 V (R7, entry 6) moved
+    from -10.2 mV (ss_cold) to -14.4 mV (fs_hot) with it.
 
 ## Whole macro and benches
 
@@ -94,3 +105,24 @@ line says otherwise.
     ss_cold** while its cells flipped (pattern run). Cause: the 1.0 um VA
     header, with only -Va on its gate. Fix: VA header 2.0 um (it is on in
     idle, so its width costs no leakage).
+17. **va_loop gave no value at any corner in CI** ("Transient op failed,
+    timestep too small"). Cause: with the configuration's KLU solver the
+    deck's transient operating point (optran) does not converge; the same
+    deck converges with Sparse. Fix: `.options sparse` in benches/va_loop.sp,
+    a small deck whose runs are short either way.
+
+## Sequencer
+
+18. **The previous row's BOOST pulsed at the start of each access.**
+    BOOST_EN rose on the edge that loads the new address, before the
+    decoder had dropped the old row's select. Cause: the address reaches the
+    row select through the clock gate, a flop, the predecoder and the NOR,
+    about one delay cell's time at tt. Fix: two sg13g2_dlygate4sd3 cells on
+    BOOST_EN (rtl/korva_seq.sv).
+19. **SAE and PRE_N fell on the same edge** (mid-P4), so the sense
+    amplifier could still be enabled while the bitlines began to
+    equalise (R4). Fix: a delay cell on PRE_N, so SAE falls first.
+20. **The sequencer draws 109 to 118 uA at tt**, over its ~90 uA budget
+    (R5): 50 MHz traffic through 59 kit cells, 29 of them flops (Yosys
+    stat), and drivers sized for 16 loads each. Not fixed; the macro's
+    supply row is met. Listed in signoff/pending (seq_current).
