@@ -78,7 +78,9 @@ line says otherwise.
     2.6 minutes instead of 5.2. (Starting the cells from .nodeset in place of
     .ic was tried and dropped: after gmin stepping every cell sat at its
     metastable middle, 0.33 V on both nodes. The pattern run now counts the
-    cells off the inverse pattern at 0.1 ns, start_errors.)
+    cells off the inverse pattern at 0.1 ns, start_errors.) Still open: in
+    the CI run of 2026-12-25, with eight runs sharing eight cores, the
+    pattern run at ss_cold took 21.2 minutes (pending: run_minutes).
 12. **The column output latch starts metastable in an operating point.** At
     idle with no SAE pulse, DOUT sat at 0.59 V and each column drew 16 uA
     through the latch's gates (retention bench, periphery current). Cause: a
