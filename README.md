@@ -112,8 +112,9 @@ Measured in the same CI run: the wall time of each ngspice run (from its
 run.log's creation to its last write), with eight runs sharing the
 machine's eight cores, so each is slower than alone (the pattern run at tt
 took 17.4 minutes in a `signoff sim` with fewer runs beside it). The whole CI run
-took 29.8 minutes (signoff's spec check 1764 s); the specification aims at
-30.
+took 29.8 minutes (signoff's spec check 1764 s); a second CI run of the
+same sources, the same day, took 30.8 minutes (1824 s; pattern at ss_cold
+20.3 minutes) with the same figures. The specification aims at 30.
 
 | bench | runs | minutes per run | longest |
 |---|---|---|---|
