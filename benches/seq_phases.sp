@@ -1,16 +1,16 @@
 korva-bank seq_phases: the sequencer's transistor netlist against the phase table
 * korva_seq (Yosys onto sg13g2_stdcell, written as kit-cell instances) at
 * 200 MHz through reset, writes, reads, back-to-back accesses, an idle cycle
-* and an asynchronous reset in mid-access. A, WL_EN and BOOST_EN drive the
-* row decoder (rowdec), which is part of what is checked; the other outputs
-* carry the core's load.
+* and an asynchronous reset in mid-access. It drives korva_core, as in
+* korva_bank: the row decoder's wordlines and row supplies are part of what
+* is checked, and every output carries the core's own load.
 *
 * Prints
 *   phase_errors   phase-table violations found (level checks and pairs)
 *   phase_checks   how many checks were made
 *   seq_idd_ua     the sequencer's own mean supply current over a read and a
 *                  write back to back (alternating read and write at 50 MHz)
-*   rowdec_idd_ua  the row decoder's mean supply current, same window
+*   core_idd_ua    the core's mean supply current (VDDC), same window
 *   boost_glitch_v the highest BOOST on the previous row while a read loads
 *                  a new address (that row must not be boosted)
 *   ctl_edge_ns    the slowest 10-90% edge of the five controls
@@ -21,11 +21,11 @@ korva-bank seq_phases: the sequencer's transistor netlist against the phase tabl
 .include ../spice/rowdec.spice
 .include ../build/seq/korva_seq.spice
 
-* ---- supplies: the sequencer and the decoder each on a source of its own, so
+* ---- supplies: the sequencer and the core each on a source of its own, so
 * that their currents are their own; VDD feeds the bench's inverters ---------
 vdd  VDD  0 {vdd}
 vdds VDDS 0 {vdd}
-vddr VDDR 0 {vdd}
+vddc VDDC 0 {vdd}
 vss  VSS  0 0
 
 * ---- clock: 200 MHz, rising edges at 5 ns x k; the source carries the
@@ -147,84 +147,64 @@ xseq CLK RST_N REQ WE ADDR0 ADDR1 ADDR2 ADDR3
 + A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + PRE_N BOOST_EN WL_EN WR_EN SAE READY VDDS VSS korva_seq
 
-* ---- its loads, as the core loads them ------------------------------------
-* A0..A3, WL_EN, BOOST_EN: the row decoder itself.
-xdec A0 A1 A2 A3 WL_EN BOOST_EN
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BOOST0 BOOST1 BOOST2 BOOST3 BOOST4 BOOST5 BOOST6 BOOST7
-+ BOOST8 BOOST9 BOOST10 BOOST11 BOOST12 BOOST13 BOOST14 BOOST15
-+ VDDR VSS rowdec
-* Each wordline: the array's 32 access gates and its wire, ~35 fF; each
-* BOOST: one row header's input (2.5 fF, from a one-off transient of a rowhdr
-* leaf at tt, as for the columns below) and a few um of wire, 3 fF.
-xcwl0 WL0 VSS cparasitic c=35f
-xcwl1 WL1 VSS cparasitic c=35f
-xcwl2 WL2 VSS cparasitic c=35f
-xcwl3 WL3 VSS cparasitic c=35f
-xcwl4 WL4 VSS cparasitic c=35f
-xcwl5 WL5 VSS cparasitic c=35f
-xcwl6 WL6 VSS cparasitic c=35f
-xcwl7 WL7 VSS cparasitic c=35f
-xcwl8 WL8 VSS cparasitic c=35f
-xcwl9 WL9 VSS cparasitic c=35f
-xcwl10 WL10 VSS cparasitic c=35f
-xcwl11 WL11 VSS cparasitic c=35f
-xcwl12 WL12 VSS cparasitic c=35f
-xcwl13 WL13 VSS cparasitic c=35f
-xcwl14 WL14 VSS cparasitic c=35f
-xcwl15 WL15 VSS cparasitic c=35f
-xcb0 BOOST0 VSS cparasitic c=3f
-xcb1 BOOST1 VSS cparasitic c=3f
-xcb2 BOOST2 VSS cparasitic c=3f
-xcb3 BOOST3 VSS cparasitic c=3f
-xcb4 BOOST4 VSS cparasitic c=3f
-xcb5 BOOST5 VSS cparasitic c=3f
-xcb6 BOOST6 VSS cparasitic c=3f
-xcb7 BOOST7 VSS cparasitic c=3f
-xcb8 BOOST8 VSS cparasitic c=3f
-xcb9 BOOST9 VSS cparasitic c=3f
-xcb10 BOOST10 VSS cparasitic c=3f
-xcb11 BOOST11 VSS cparasitic c=3f
-xcb12 BOOST12 VSS cparasitic c=3f
-xcb13 BOOST13 VSS cparasitic c=3f
-xcb14 BOOST14 VSS cparasitic c=3f
-xcb15 BOOST15 VSS cparasitic c=3f
-* PRE_N, SAE, WR_EN: 16 columns each. Their gate load is the charge that 16
-* precharge, sense amplifier and write driver leaves, as drawn in this issue,
-* took from a 0 to 1.2 V step at tt in a one-off transient outside the
-* benches (PRE_N 35 fF, SAE 65 fF, WR_EN 38 fF); plus ~150 um of wire from
-* the sequencer and along the columns at ~0.2 fF/um (30 fF).
-xcpre PRE_N VSS cparasitic c=65f
-xcsae SAE VSS cparasitic c=95f
-xcwr WR_EN VSS cparasitic c=70f
-* D0..D15: one write driver's DIN (2.6 fF, taken as above) and ~75 um of
-* wire (15 fF): 18 fF each.
-xcd0 D0 VSS cparasitic c=18f
-xcd1 D1 VSS cparasitic c=18f
-xcd2 D2 VSS cparasitic c=18f
-xcd3 D3 VSS cparasitic c=18f
-xcd4 D4 VSS cparasitic c=18f
-xcd5 D5 VSS cparasitic c=18f
-xcd6 D6 VSS cparasitic c=18f
-xcd7 D7 VSS cparasitic c=18f
-xcd8 D8 VSS cparasitic c=18f
-xcd9 D9 VSS cparasitic c=18f
-xcd10 D10 VSS cparasitic c=18f
-xcd11 D11 VSS cparasitic c=18f
-xcd12 D12 VSS cparasitic c=18f
-xcd13 D13 VSS cparasitic c=18f
-xcd14 D14 VSS cparasitic c=18f
-xcd15 D15 VSS cparasitic c=18f
-* A0..A3, WL_EN, BOOST_EN: ~75 um of route from the sequencer to the decoder
-* (15 fF each); the decoder carries the run along its column.
-xca0 A0 VSS cparasitic c=15f
-xca1 A1 VSS cparasitic c=15f
-xca2 A2 VSS cparasitic c=15f
-xca3 A3 VSS cparasitic c=15f
-xcwlen WL_EN VSS cparasitic c=15f
-xcbsten BOOST_EN VSS cparasitic c=15f
-* READY: the host's kit inverter.
+* ---- its loads: the core itself ----------------------------------------------
+* korva_core as korva_bank joins it (va_gen, rowdec, array16x16 with its row
+* headers, 16 columns, and the core's own wire loads), so that every control,
+* address and data line carries the leaves' real gates and the decoder is
+* checked through to the wordlines and row supplies. The core has a supply of
+* its own (VDDC, the same {vdd}) so that the sequencer's current stays its
+* own. It starts settled from busy_ic.spice (the checkerboard, Va and the row
+* supplies of a korva_core instance named xcore), and VREF arrives through
+* 5 kOhm as in every bench.
+.include ../build/xschem/bitcell.spice
+.include ../build/xschem/rowhdr.spice
+.include ../build/xschem/precharge.spice
+.include ../build/xschem/senseamp.spice
+.include ../build/xschem/wrdrv.spice
+.include ../build/xschem/va_string.spice
+.include ../build/xschem/va_ota.spice
+.include ../build/xschem/va_res.spice
+.include ../array/array16x16.spice
+.include ../spice/column.spice
+.include ../spice/va_gen.spice
+.include ../spice/korva_core.spice
+.include ../trim/codes.spice
+.include busy_ic.spice
+vref vref_src 0 {vref}
+rref vref_src VREF 5k
+xcore VREF TRIM0 TRIM1 TRIM2 TRIM3 A0 A1 A2 A3
++ PRE_N BOOST_EN WL_EN WR_EN SAE
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7
++ DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ VDDC VSS korva_core
+* TRIM: the process's code from trim/codes.spice, through kit inverters.
+vntrim0 ntrim0 0 {vdd*(1-trim_b0)}
+vntrim1 ntrim1 0 {vdd*(1-trim_b1)}
+vntrim2 ntrim2 0 {vdd*(1-trim_b2)}
+vntrim3 ntrim3 0 {vdd*(1-trim_b3)}
+xit0 TRIM0 ntrim0 VDD VSS sg13g2_inv_1
+xit1 TRIM1 ntrim1 VDD VSS sg13g2_inv_1
+xit2 TRIM2 ntrim2 VDD VSS sg13g2_inv_1
+xit3 TRIM3 ntrim3 VDD VSS sg13g2_inv_1
+* READY and DOUT: the host's kit inverters.
 xiready ready_n READY VDD VSS sg13g2_inv_1
+xlo0 lo0 DOUT0 VDD VSS sg13g2_inv_1
+xlo1 lo1 DOUT1 VDD VSS sg13g2_inv_1
+xlo2 lo2 DOUT2 VDD VSS sg13g2_inv_1
+xlo3 lo3 DOUT3 VDD VSS sg13g2_inv_1
+xlo4 lo4 DOUT4 VDD VSS sg13g2_inv_1
+xlo5 lo5 DOUT5 VDD VSS sg13g2_inv_1
+xlo6 lo6 DOUT6 VDD VSS sg13g2_inv_1
+xlo7 lo7 DOUT7 VDD VSS sg13g2_inv_1
+xlo8 lo8 DOUT8 VDD VSS sg13g2_inv_1
+xlo9 lo9 DOUT9 VDD VSS sg13g2_inv_1
+xlo10 lo10 DOUT10 VDD VSS sg13g2_inv_1
+xlo11 lo11 DOUT11 VDD VSS sg13g2_inv_1
+xlo12 lo12 DOUT12 VDD VSS sg13g2_inv_1
+xlo13 lo13 DOUT13 VDD VSS sg13g2_inv_1
+xlo14 lo14 DOUT14 VDD VSS sg13g2_inv_1
+xlo15 lo15 DOUT15 VDD VSS sg13g2_inv_1
 
 * ---- the phase table, as expected levels ------------------------------------
 * Each check compares a level with the table in the last part of every
@@ -281,29 +261,29 @@ bed ed 0 V = 'v(mask) * (bad(v(D0),d10()+dev()) + bad(v(D1),d10()+dod()) + bad(v
 * Wordlines: row 5 in 20..30 (W), 40..45 (R); row 10 in 60..70 (W), 80..85
 * (R); row 3 in 105..110 (R), 125..131 (W); row 6 in 145..155 (W), 165..170
 * (R); row 9 in 185..195 (W), 205..210 (R); every other row low throughout.
-bewlr ewlr 0 V = 'v(mask) * (bad(v(WL5), (on(20n,30n) || on(40n,45n)) ? 1 : 0)
-+ + bad(v(WL10), (on(60n,70n) || on(80n,85n)) ? 1 : 0)
-+ + bad(v(WL3), (on(105n,110n) || on(125n,131n)) ? 1 : 0)
-+ + bad(v(WL6), (on(145n,155n) || on(165n,170n)) ? 1 : 0)
-+ + bad(v(WL9), (on(185n,195n) || on(205n,210n)) ? 1 : 0)
-+ + bad(v(WL0),0) + bad(v(WL1),0) + bad(v(WL2),0) + bad(v(WL4),0) + bad(v(WL7),0)
-+ + bad(v(WL8),0) + bad(v(WL11),0) + bad(v(WL12),0) + bad(v(WL13),0) + bad(v(WL14),0)
-+ + bad(v(WL15),0))'
+bewlr ewlr 0 V = 'v(mask) * (bad(v(xcore.wl5), (on(20n,30n) || on(40n,45n)) ? 1 : 0)
++ + bad(v(xcore.wl10), (on(60n,70n) || on(80n,85n)) ? 1 : 0)
++ + bad(v(xcore.wl3), (on(105n,110n) || on(125n,131n)) ? 1 : 0)
++ + bad(v(xcore.wl6), (on(145n,155n) || on(165n,170n)) ? 1 : 0)
++ + bad(v(xcore.wl9), (on(185n,195n) || on(205n,210n)) ? 1 : 0)
++ + bad(v(xcore.wl0),0) + bad(v(xcore.wl1),0) + bad(v(xcore.wl2),0) + bad(v(xcore.wl4),0) + bad(v(xcore.wl7),0)
++ + bad(v(xcore.wl8),0) + bad(v(xcore.wl11),0) + bad(v(xcore.wl12),0) + bad(v(xcore.wl13),0) + bad(v(xcore.wl14),0)
++ + bad(v(xcore.wl15),0))'
 * Row BOOST: row 5 in 35..50, row 10 in 75..90, row 3 in 100..115, row 6 in
 * 160..175, row 9 in 200..215.
-bebr ebr 0 V = 'v(mask) * (bad(v(BOOST5), on(35n,50n) ? 1 : 0)
-+ + bad(v(BOOST10), on(75n,90n) ? 1 : 0)
-+ + bad(v(BOOST3), on(100n,115n) ? 1 : 0)
-+ + bad(v(BOOST6), on(160n,175n) ? 1 : 0)
-+ + bad(v(BOOST9), on(200n,215n) ? 1 : 0)
-+ + bad(v(BOOST0),0) + bad(v(BOOST1),0) + bad(v(BOOST2),0) + bad(v(BOOST4),0)
-+ + bad(v(BOOST7),0) + bad(v(BOOST8),0) + bad(v(BOOST11),0) + bad(v(BOOST12),0)
-+ + bad(v(BOOST13),0) + bad(v(BOOST14),0) + bad(v(BOOST15),0))'
+bebr ebr 0 V = 'v(mask) * (bad(v(xcore.boost5), on(35n,50n) ? 1 : 0)
++ + bad(v(xcore.boost10), on(75n,90n) ? 1 : 0)
++ + bad(v(xcore.boost3), on(100n,115n) ? 1 : 0)
++ + bad(v(xcore.boost6), on(160n,175n) ? 1 : 0)
++ + bad(v(xcore.boost9), on(200n,215n) ? 1 : 0)
++ + bad(v(xcore.boost0),0) + bad(v(xcore.boost1),0) + bad(v(xcore.boost2),0) + bad(v(xcore.boost4),0)
++ + bad(v(xcore.boost7),0) + bad(v(xcore.boost8),0) + bad(v(xcore.boost11),0) + bad(v(xcore.boost12),0)
++ + bad(v(xcore.boost13),0) + bad(v(xcore.boost14),0) + bad(v(xcore.boost15),0))'
 
 .save v(CLK) v(PRE_N) v(BOOST_EN) v(WL_EN) v(WR_EN) v(SAE) v(READY)
-+ v(WL3) v(WL5) v(WL6) v(WL9) v(WL10) v(BOOST3) v(BOOST5) v(BOOST6) v(BOOST10)
++ v(xcore.wl3) v(xcore.wl5) v(xcore.wl6) v(xcore.wl9) v(xcore.wl10) v(xcore.boost3) v(xcore.boost5) v(xcore.boost6) v(xcore.boost10)
 + v(epre) v(ebst) v(ewl) v(ewr) v(esae) v(erdy) v(ea) v(ed) v(ewlr) v(ebr)
-+ i(vdds) i(vddr)
++ i(vdds) i(vddc)
 
 .tran 20p 212n 0 50p
 
@@ -330,69 +310,69 @@ bebr ebr 0 V = 'v(mask) * (bad(v(BOOST5), on(35n,50n) ? 1 : 0)
 * write at 15, row 5
 .meas tran w1_pre_r WHEN v(PRE_N)=hi RISE=1 TD=15n
 .meas tran w1_pre_f WHEN v(PRE_N)=hi FALL=1 TD=30n
-.meas tran w1_wl_r  WHEN v(WL5)=lo RISE=1 TD=15n
-.meas tran w1_wl_f  WHEN v(WL5)=lo FALL=1 TD=25n
+.meas tran w1_wl_r  WHEN v(xcore.wl5)=lo RISE=1 TD=15n
+.meas tran w1_wl_f  WHEN v(xcore.wl5)=lo FALL=1 TD=25n
 .meas tran w1_wr_r  WHEN v(WR_EN)=lo RISE=1 TD=15n
 .meas tran w1_wr_f  WHEN v(WR_EN)=lo FALL=1 TD=25n
 * read at 35, row 5
 .meas tran r1_pre_r WHEN v(PRE_N)=hi RISE=1 TD=35n
 .meas tran r1_pre_f WHEN v(PRE_N)=hi FALL=1 TD=50n
-.meas tran r1_wl_r  WHEN v(WL5)=lo RISE=1 TD=35n
-.meas tran r1_wl_f  WHEN v(WL5)=lo FALL=1 TD=40n
-.meas tran r1_bs_r  WHEN v(BOOST5)=hi RISE=1 TD=34n
-.meas tran r1_bs_f  WHEN v(BOOST5)=hi FALL=1 TD=45n
+.meas tran r1_wl_r  WHEN v(xcore.wl5)=lo RISE=1 TD=35n
+.meas tran r1_wl_f  WHEN v(xcore.wl5)=lo FALL=1 TD=40n
+.meas tran r1_bs_r  WHEN v(xcore.boost5)=hi RISE=1 TD=34n
+.meas tran r1_bs_f  WHEN v(xcore.boost5)=hi FALL=1 TD=45n
 .meas tran r1_sae_r WHEN v(SAE)=lo RISE=1 TD=40n
 .meas tran r1_sae_f WHEN v(SAE)=lo FALL=1 TD=50n
 * write at 55, row 10
 .meas tran w2_pre_r WHEN v(PRE_N)=hi RISE=1 TD=55n
 .meas tran w2_pre_f WHEN v(PRE_N)=hi FALL=1 TD=70n
-.meas tran w2_wl_r  WHEN v(WL10)=lo RISE=1 TD=55n
-.meas tran w2_wl_f  WHEN v(WL10)=lo FALL=1 TD=65n
+.meas tran w2_wl_r  WHEN v(xcore.wl10)=lo RISE=1 TD=55n
+.meas tran w2_wl_f  WHEN v(xcore.wl10)=lo FALL=1 TD=65n
 .meas tran w2_wr_r  WHEN v(WR_EN)=lo RISE=1 TD=55n
 .meas tran w2_wr_f  WHEN v(WR_EN)=lo FALL=1 TD=65n
 * read at 75, row 10
 .meas tran r2_pre_r WHEN v(PRE_N)=hi RISE=1 TD=75n
 .meas tran r2_pre_f WHEN v(PRE_N)=hi FALL=1 TD=90n
-.meas tran r2_wl_r  WHEN v(WL10)=lo RISE=1 TD=75n
-.meas tran r2_wl_f  WHEN v(WL10)=lo FALL=1 TD=80n
-.meas tran r2_bs_r  WHEN v(BOOST10)=hi RISE=1 TD=74n
-.meas tran r2_bs_f  WHEN v(BOOST10)=hi FALL=1 TD=85n
+.meas tran r2_wl_r  WHEN v(xcore.wl10)=lo RISE=1 TD=75n
+.meas tran r2_wl_f  WHEN v(xcore.wl10)=lo FALL=1 TD=80n
+.meas tran r2_bs_r  WHEN v(xcore.boost10)=hi RISE=1 TD=74n
+.meas tran r2_bs_f  WHEN v(xcore.boost10)=hi FALL=1 TD=85n
 .meas tran r2_sae_r WHEN v(SAE)=lo RISE=1 TD=80n
 .meas tran r2_sae_f WHEN v(SAE)=lo FALL=1 TD=90n
 * read at 100, row 3 (after an idle cycle)
 .meas tran r3_pre_r WHEN v(PRE_N)=hi RISE=1 TD=100n
 .meas tran r3_pre_f WHEN v(PRE_N)=hi FALL=1 TD=115n
-.meas tran r3_wl_r  WHEN v(WL3)=lo RISE=1 TD=100n
-.meas tran r3_wl_f  WHEN v(WL3)=lo FALL=1 TD=105n
-.meas tran r3_bs_r  WHEN v(BOOST3)=hi RISE=1 TD=99n
-.meas tran r3_bs_f  WHEN v(BOOST3)=hi FALL=1 TD=110n
+.meas tran r3_wl_r  WHEN v(xcore.wl3)=lo RISE=1 TD=100n
+.meas tran r3_wl_f  WHEN v(xcore.wl3)=lo FALL=1 TD=105n
+.meas tran r3_bs_r  WHEN v(xcore.boost3)=hi RISE=1 TD=99n
+.meas tran r3_bs_f  WHEN v(xcore.boost3)=hi FALL=1 TD=110n
 .meas tran r3_sae_r WHEN v(SAE)=lo RISE=1 TD=105n
 .meas tran r3_sae_f WHEN v(SAE)=lo FALL=1 TD=115n
 * write at 120, row 3 (its end is cut by the reset: rising pairs only)
 .meas tran w3_pre_r WHEN v(PRE_N)=hi RISE=1 TD=120n
-.meas tran w3_wl_r  WHEN v(WL3)=lo RISE=1 TD=120n
+.meas tran w3_wl_r  WHEN v(xcore.wl3)=lo RISE=1 TD=120n
 .meas tran w3_wr_r  WHEN v(WR_EN)=lo RISE=1 TD=120n
 * write at 140, row 6
 .meas tran w4_pre_r WHEN v(PRE_N)=hi RISE=1 TD=140n
 .meas tran w4_pre_f WHEN v(PRE_N)=hi FALL=1 TD=155n
-.meas tran w4_wl_r  WHEN v(WL6)=lo RISE=1 TD=140n
-.meas tran w4_wl_f  WHEN v(WL6)=lo FALL=1 TD=150n
+.meas tran w4_wl_r  WHEN v(xcore.wl6)=lo RISE=1 TD=140n
+.meas tran w4_wl_f  WHEN v(xcore.wl6)=lo FALL=1 TD=150n
 .meas tran w4_wr_r  WHEN v(WR_EN)=lo RISE=1 TD=140n
 .meas tran w4_wr_f  WHEN v(WR_EN)=lo FALL=1 TD=150n
 * read at 160, row 6
 .meas tran r4_pre_r WHEN v(PRE_N)=hi RISE=1 TD=160n
 .meas tran r4_pre_f WHEN v(PRE_N)=hi FALL=1 TD=175n
-.meas tran r4_wl_r  WHEN v(WL6)=lo RISE=1 TD=160n
-.meas tran r4_wl_f  WHEN v(WL6)=lo FALL=1 TD=165n
-.meas tran r4_bs_r  WHEN v(BOOST6)=hi RISE=1 TD=159n
-.meas tran r4_bs_f  WHEN v(BOOST6)=hi FALL=1 TD=170n
+.meas tran r4_wl_r  WHEN v(xcore.wl6)=lo RISE=1 TD=160n
+.meas tran r4_wl_f  WHEN v(xcore.wl6)=lo FALL=1 TD=165n
+.meas tran r4_bs_r  WHEN v(xcore.boost6)=hi RISE=1 TD=159n
+.meas tran r4_bs_f  WHEN v(xcore.boost6)=hi FALL=1 TD=170n
 .meas tran r4_sae_r WHEN v(SAE)=lo RISE=1 TD=165n
 .meas tran r4_sae_f WHEN v(SAE)=lo FALL=1 TD=175n
 * write at 180, row 9
 .meas tran w5_pre_r WHEN v(PRE_N)=hi RISE=1 TD=180n
 .meas tran w5_pre_f WHEN v(PRE_N)=hi FALL=1 TD=195n
-.meas tran w5_wl_r  WHEN v(WL9)=lo RISE=1 TD=180n
-.meas tran w5_wl_f  WHEN v(WL9)=lo FALL=1 TD=190n
+.meas tran w5_wl_r  WHEN v(xcore.wl9)=lo RISE=1 TD=180n
+.meas tran w5_wl_f  WHEN v(xcore.wl9)=lo FALL=1 TD=190n
 .meas tran w5_wr_r  WHEN v(WR_EN)=lo RISE=1 TD=180n
 .meas tran w5_wr_f  WHEN v(WR_EN)=lo FALL=1 TD=190n
 * PRE_N high before WL rises; WL low before PRE_N falls; WR_EN only while
@@ -411,7 +391,7 @@ bebr ebr 0 V = 'v(mask) * (bad(v(BOOST5), on(35n,50n) ? 1 : 0)
 * ---- the previous row's BOOST while a read loads a new address --------------
 * The read at 100 moves from row 10 to row 3 as BOOST_EN rises; row 10's
 * BOOST must stay low (10% of VDD).
-.meas tran boost_glitch_v MAX v(BOOST10) FROM=99n TO=103n
+.meas tran boost_glitch_v MAX v(xcore.boost10) FROM=99n TO=103n
 .meas tran glitch_errors param='boost_glitch_v > lo'
 
 .meas tran phase_errors param='level_errors + pair_errors + glitch_errors'
@@ -429,14 +409,14 @@ bebr ebr 0 V = 'v(mask) * (bad(v(BOOST5), on(35n,50n) ? 1 : 0)
 .meas tran e_sae_r TRIG v(SAE)      VAL=lo RISE=1 TD=45n TARG v(SAE)      VAL=hi RISE=1 TD=45n
 .meas tran e_sae_f TRIG v(SAE)      VAL=hi FALL=1 TD=50n TARG v(SAE)      VAL=lo FALL=1 TD=50n
 .meas tran ctl_edge_ns param='1e9*max(max(max(max(e_pre_r,e_pre_f),max(e_bst_r,e_bst_f)),max(max(e_wl_r,e_wl_f),max(e_wr_r,e_wr_f))),max(e_sae_r,e_sae_f))'
-.meas tran e_wlr_r TRIG v(WL5) VAL=lo RISE=1 TD=35n TARG v(WL5) VAL=hi RISE=1 TD=35n
-.meas tran e_wlr_f TRIG v(WL5) VAL=hi FALL=1 TD=40n TARG v(WL5) VAL=lo FALL=1 TD=40n
+.meas tran e_wlr_r TRIG v(xcore.wl5) VAL=lo RISE=1 TD=35n TARG v(xcore.wl5) VAL=hi RISE=1 TD=35n
+.meas tran e_wlr_f TRIG v(xcore.wl5) VAL=hi FALL=1 TD=40n TARG v(xcore.wl5) VAL=lo FALL=1 TD=40n
 .meas tran wl_edge_ns param='1e9*max(e_wlr_r,e_wlr_f)'
 
 * ---- supply current over a read (160..180) and a write (180..200), with the
 * inputs moving once per access ----------------------------------------------
 .meas tran i_seq AVG i(vdds) FROM=160n TO=200n
-.meas tran i_dec AVG i(vddr) FROM=160n TO=200n
+.meas tran i_core AVG i(vddc) FROM=160n TO=200n
 .meas tran seq_idd_ua param='-1e6*i_seq'
-.meas tran rowdec_idd_ua param='-1e6*i_dec'
+.meas tran core_idd_ua param='-1e6*i_core'
 .end

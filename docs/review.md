@@ -12,7 +12,7 @@ finding stands in signoff/pending.
 | R1 | Va sags under back-to-back accesses, while SNM, write margin and trim assume idle Va | benches/va_busy.sp at codes 0 and 15 at every corner, held to 40 mV by the project row `va_busy_drop`; snm_read and write_margin print both levels (idle and idle - 40 mV) and take the worse; the trim sweep takes both levels; the pattern run | CI run of 2026-12-25 (schematic): va_busy_drop 37.1 mV at worst (fs_hot, code 15), met; snm_read 181.9 mV at worst (fs_hot), the two levels printed; write_margin_3sigma 484.8 mV |
 | R2 | snm_read through va_gen collapses the bitlines; write_margin's VROW sags | snm_read and write_margin hold BL, BLB, VROW, WL with stiff bench sources at va_gen's own operating point; korva/snm.py and korva/flip.py fail a run whose held bias moved more than 1 mV | tests `test_snm.py::*bias_moved*`, `test_flip.py::*moved*` pass; every snm_read and write_margin run holds its biases |
 | R3 | A DC write-margin sweep upward flips at its first point and reads about Va | write_margin sweeps the low bitline down from Va from the old state (transient ramp from .ic); korva/flip.py fails a cell that never flips | tests `test_flip.py` (a known flip; a cell that never flips must fail) pass |
-| R4 | Controls that need both clock edges from one flop; SAE into equalising bitlines; DOUT read a word late | rtl/korva_seq.sv: each control from one flop and one edge type; tests/rtl/tb_korva_seq.sv checks the phase table in Icarus; benches/seq_phases.sp checks the table on transistors (phase_errors); the pattern run checks DOUT at mid-P4 and at the end of each read | seq_phases (`signoff sim`, schematic): 0 of 53 checks fail at tt and at ss_cold; pattern in the CI run of 2026-12-25: 0 errors of 256 at all five corners. The signoff row logic_bench is not built yet (pending) |
+| R4 | Controls that need both clock edges from one flop; SAE into equalising bitlines; DOUT read a word late | rtl/korva_seq.sv: each control from one flop and one edge type; tests/rtl/tb_korva_seq.sv checks the phase table in Icarus; benches/seq_phases.sp checks the table on transistors (phase_errors); the pattern run checks DOUT at mid-P4 and at the end of each read | seq_phases (`signoff sim`, schematic, the sequencer driving korva_core itself): 0 of 53 checks fail at tt and at ss_cold; pattern in the CI run of 2026-12-25: 0 errors of 256 at all five corners. The signoff row logic_bench is not built yet (pending) |
 | R5 | Sequencer current over its guess; macro near 250 uA | benches/supply.sp prints idd_ua (row supply_current) and seq_idd_ua | CI run of 2026-12-25 (schematic, tt): idd_ua 231.0 uA, met (limit 250); seq_idd_ua 116.0 uA, over its ~90 uA budget: pending (seq_current) |
 | R6 | ADDR, WE, DIN flops unknown after reset | every flop of rtl/korva_seq.sv takes RST_N; tests/test_seq_rtl.py runs a reset in mid-access | passes; the signoff row logic_reset (Icarus, fails on any X) is not built yet (pending) |
 | R7 | At fs_hot, code 15, 1.08 V, the OTA's input device leaves saturation and Va sits tens of mV low | benches/va_settle.sp prints Va - tap at codes 0 and 15 (va_error_mv), held to 3 mV at 1.08 V at every corner by the project row `va_tap_error` | unmet: 14.4 mV at fs_hot, code 15 (CI run of 2026-12-25, schematic); six sizings recorded (docs/failures.md, entries 6 and 10); in signoff/pending |
