@@ -49,16 +49,17 @@ C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=VSS}
 T {M1, M2: 120/2.5 um (12 fingers of 10 um), W/L 48: weak to moderate inversion at 44 uA each;
 gm 0.83 mS at tt, against 0.32 mS for the former 20/4 um in strong inversion, whose sag under
-50 MHz traffic (va_busy at tt: 45.7 mV at code 0, 56.3 mV at code 15) broke the 40 mV busy
+50 MHz traffic (va_busy at tt: 46.1 mV at code 0, 56.6 mV at code 15) broke the 40 mV busy
 allowance (R1): the ~10 to 12 uA mean bitline recharge costs its input error over gm.
 Two rows set the pair together. va_busy_drop wants gm; va_startup at ff_hot (1.32 V, 105 C)
 wants a low output conductance, and in weak inversion the kit's NMOS output conductance is a
-fixed fraction of gm (DIBL: about 0.065 at L = 1 um and 0.045 at 2.5 um, 105 C). Attempts
+fixed fraction of gm (DIBL: gds/gm of M2 is 0.042 at ff, 105 C, L = 2.5 um, in an
+operating point of va_gen alone; it grows as L shrinks). Attempts
 (schematic): 160/1 with a 640/0.5 mirror sagged 28.0 mV at most but left Va 15.7 mV above its
 tap at ff_hot (va_startup missed); 100/2.5 on 80 tail units held va_startup (9.0 mV) but
 sagged 43.9 mV at fs_hot; 120/2.5 on 100 tail units, built: va_busy sags 37.1 mV at most
-(fs_hot), 32.2 mV at tt; see README, Results. Gate charge on the string's tap about 1.4 pF (0.57 pF
-before), so the tap, through the string's ~0.3 MOhm, sets va_settle. Offset:
+(fs_hot), 32.2 mV at tt; see README, Results. M1's gate capacitance on the string's tap is 1.41 pF
+(cgg at tt, same operating point; 0.57 pF before), so the tap, through the string's ~0.3 MOhm, sets va_settle. Offset:
 3.9 mV um / sqrt(300 um2) = 0.23 mV each; 30 fixed seeds at tt (kit mismatch models, the OTA
 with the string and reservoir, an operating point each) gave a sigma of 0.31 mV for Va - tap
 at codes 0 and 15 (limit 3 mV).} 400 -260 0 0 0.2 0.2 {}

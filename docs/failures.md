@@ -53,10 +53,12 @@ line says otherwise.
 9. **va_startup: 'Timestep too small' at ss_cold** while all 256 cells
    resolved together at power-up. Fix: start from the operating point, and
    reltol 1e-4 in that deck.
-10. **Va sags 43.5 mV (code 0) and 53.6 mV (code 15) under 50 MHz traffic at
-    tt** (va_busy), over the 40 mV that snm_read and write_margin assume (R1).
+10. **Va sags 46.1 mV (code 0) and 56.6 mV (code 15) under 50 MHz traffic at
+    tt** (va_busy with the former OTA and every other block as built now;
+    43.5 and 53.6 mV when first seen), over the 40 mV that snm_read and
+    write_margin assume (R1).
     Cause: the input pair (20/4 um at 34 uA) is in strong inversion, so its
-    gm is about 0.27 mS (unity-gain frequency 2.15 MHz on 14.4 pF), and the
+    gm is 0.32 mS (operating point of va_gen alone at tt; unity-gain frequency 2.15 MHz in va_loop), and the
     ~10 uA mean recharge current needs about 35 mV of input error on top of
     the reservoir's 13 to 16 mV sawtooth. Fix: a wider, weakly inverted
     input pair (gm 0.83 mS at tt). Attempts (va_busy, worst corner):
