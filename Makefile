@@ -1,8 +1,10 @@
 # korva-bank: builds every netlist from source into build/.
 #
 #   make            leaf-cell netlists from xschem, the array netlist check,
-#                   the sequencer's synthesis and transistor netlist
-#   make test       everything above, then the measurement code's tests
+#                   the sequencer's synthesis and transistor netlist, the
+#                   benches' starting states, the drawn cells' GDS (Magic)
+#   make test       everything above, layout/rules.py on every drawn GDS,
+#                   then the tests
 #   make pattern    the main job: the checkerboard on the whole macro at tt
 #   make signoff    signoff run on every configuration in signoff/
 #
@@ -19,7 +21,7 @@ LEAVES   := bitcell rowhdr precharge senseamp wrdrv predec wldrv va_string va_ot
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all deps netlists array generated test pattern signoff clean
-all: netlists array seq generated
+all: netlists array seq generated layout
 
 netlists: $(NETLISTS)
 
@@ -40,31 +42,34 @@ build/array.ok: array/gen_array.py array/array16x16.spice
 	$(PYTHON) array/gen_array.py --check array/array16x16.spice
 	@touch $@
 
-# Other committed files that a script types out: each must equal what its
-# generator writes now.
-GENERATED := \
-  "benches/gen_cell_ic.py xdut.xcore inverse --check:benches/pattern_ic.spice" \
-  "benches/gen_cell_ic.py xcore inverse:benches/supply_ic.spice" \
-  "benches/gen_cell_ic.py xcore farword:benches/split_ic.spice" \
-  "benches/gen_cell_ic.py top checkerboard:benches/retention_ic.spice" \
-  "benches/gen_cell_ic.py xcore checkerboard:benches/busy_ic.spice"
-generated:
-	@mkdir -p build
-	@for pair in $(GENERATED); do \
-	  command=$${pair%%:*}; file=$${pair##*:}; \
-	  $(PYTHON) $$command > build/generated.tmp || exit 1; \
-	  cmp -s build/generated.tmp $$file || { echo "$$file differs from what $$command writes"; exit 1; }; \
-	done; echo "generated files: current"
+# The benches' starting states (cells, row supplies and Va set by .ic), typed
+# by benches/gen_cell_ic.py into build/ic/, which the decks include.
+IC_FILES := \
+  "xdut.xcore inverse --check:pattern_ic" \
+  "xcore inverse:supply_ic" \
+  "xcore farword:split_ic" \
+  "top checkerboard:retention_ic" \
+  "xcore checkerboard:busy_ic" \
+  "top checkerboard --op-check:retention_op_ic"
+generated: build/ic/.done
+build/ic/.done: benches/gen_cell_ic.py
+	@mkdir -p build/ic
+	@for pair in $(IC_FILES); do \
+	  args=$${pair%%:*}; file=build/ic/$${pair##*:}.spice; \
+	  $(PYTHON) benches/gen_cell_ic.py $$args > $$file || { rm -f $$file; exit 1; }; \
+	done
 	@$(PYTHON) tests/cases/gen_pattern_cases.py --check
+	@touch $@
 
-include mk/seq.mk
+# Each part's own rules (the sequencer, the layout, trim and corner runs).
+include $(sort $(wildcard mk/*.mk))
 
-# Python packages that the measurement code and its tests import.
+# Python packages that the measurement code, layout/rules.py and the tests import.
 deps:
-	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	@$(PYTHON) -c "import pytest, numpy, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout
 
-test: deps all
+test: deps all rules
 	$(PYTHON) -m pytest -q tests
 
 pattern: deps all

@@ -26,7 +26,7 @@
 .include ../spice/va_gen.spice
 .include ../spice/korva_core.spice
 .include ../trim/codes.spice
-.include split_ic.spice
+.include ../build/ic/split_ic.spice
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -99,6 +99,11 @@ xlo13 lo13 dout13 vdrv 0 sg13g2_inv_1
 xlo14 lo14 dout14 vdrv 0 sg13g2_inv_1
 xlo15 lo15 dout15 vdrv 0 sg13g2_inv_1
 .save v(sae) v(xcore.bl0) v(xcore.blb0) v(dout0) v(xcore.bl1) v(xcore.blb1) v(dout1) v(xcore.bl2) v(xcore.blb2) v(dout2) v(xcore.bl3) v(xcore.blb3) v(dout3) v(xcore.bl4) v(xcore.blb4) v(dout4) v(xcore.bl5) v(xcore.blb5) v(dout5) v(xcore.bl6) v(xcore.blb6) v(dout6) v(xcore.bl7) v(xcore.blb7) v(dout7) v(xcore.bl8) v(xcore.blb8) v(dout8) v(xcore.bl9) v(xcore.blb9) v(dout9) v(xcore.bl10) v(xcore.blb10) v(dout10) v(xcore.bl11) v(xcore.blb11) v(dout11) v(xcore.bl12) v(xcore.blb12) v(dout12) v(xcore.bl13) v(xcore.blb13) v(dout13) v(xcore.bl14) v(xcore.blb14) v(dout14) v(xcore.bl15) v(xcore.blb15) v(dout15)
+* abstol 1e-15 A, chgtol 1e-17 C: at -40 C the idle cells' currents are
+* femtoamperes, under the default abstol of 1 pA, and the run at tt, -40 C
+* stopped 0.93 ns in with 'Timestep too small' on the extracted array
+* (doc/failures.md, entry 32).
+.options abstol=1e-15 chgtol=1e-17
 .tran 0.1n 32n
 .meas tran dv0 find par('v(xcore.bl0)-v(xcore.blb0)') when v(sae)={vdd/2} rise=1
 .meas tran dv1 find par('v(xcore.bl1)-v(xcore.blb1)') when v(sae)={vdd/2} rise=1

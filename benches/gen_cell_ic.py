@@ -1,12 +1,14 @@
 """Writes the starting state of the 256 cells, the row supplies and Va of a
 korva_core instance, for the benches that start settled.
 
-Generated files, each committed beside this script and written by it:
-    python3 benches/gen_cell_ic.py xdut.xcore inverse --check > benches/pattern_ic.spice
-    python3 benches/gen_cell_ic.py xcore inverse > benches/supply_ic.spice
-    python3 benches/gen_cell_ic.py xcore farword > benches/split_ic.spice
-    python3 benches/gen_cell_ic.py top checkerboard > benches/retention_ic.spice
-    python3 benches/gen_cell_ic.py xcore checkerboard > benches/busy_ic.spice
+make writes its output into build/ic/ (never committed), where the decks
+include it from:
+    python3 benches/gen_cell_ic.py xdut.xcore inverse --check > build/ic/pattern_ic.spice
+    python3 benches/gen_cell_ic.py xcore inverse > build/ic/supply_ic.spice
+    python3 benches/gen_cell_ic.py xcore farword > build/ic/split_ic.spice
+    python3 benches/gen_cell_ic.py top checkerboard > build/ic/retention_ic.spice
+    python3 benches/gen_cell_ic.py xcore checkerboard > build/ic/busy_ic.spice
+    python3 benches/gen_cell_ic.py top checkerboard --op-check > build/ic/retention_op_ic.spice
 
 The first argument is the hierarchical name of the korva_core instance, or
 "top" for a bench that places the array as xarr and names the Va net va
@@ -23,8 +25,11 @@ and Va start there too.
 The values are .ic lines, which hold those nodes while ngspice finds the
 transient's operating point. (.nodeset is not enough: after gmin stepping the
 operating point put every cell at its metastable middle, 0.33 V on both
-nodes.) With --check the file also prints start_errors, the number of cells that are
-not in the pattern's state 0.1 ns into the run (a stored 1 above 0.3 V, a
+nodes.) With --op-check the file also holds cells_off, a node whose voltage
+is the number of cells off the pattern (a stored 1 under 0.3 V, a stored 0
+above it), for a deck to print after an operating point. With --check the
+file also prints start_errors, the number of cells that are not in the
+pattern's state 0.1 ns into the run (a stored 1 above 0.3 V, a
 stored 0 below it), counted by a behavioural source of the bench that only
 reads the cells' node voltages.
 """
@@ -37,10 +42,11 @@ PATTERNS = {
     "farword": lambda w, b: b % 2 if w == 15 else 1 - b % 2,
 }
 
-args = [word for word in sys.argv[1:] if word != "--check"]
+args = [word for word in sys.argv[1:] if word not in ("--check", "--op-check")]
 check = "--check" in sys.argv[1:]
+op_check = "--op-check" in sys.argv[1:]
 if len(args) != 2 or args[1] not in PATTERNS:
-    sys.exit("usage: gen_cell_ic.py CORE_INSTANCE " + "|".join(PATTERNS) + " [--check]")
+    sys.exit("usage: gen_cell_ic.py CORE_INSTANCE " + "|".join(PATTERNS) + " [--check] [--op-check]")
 core, name = args
 prefix = "" if core == "top" else core + "."
 stored = PATTERNS[name]
@@ -55,6 +61,13 @@ for row in range(16):
         high, low = "{va_ic}", "0"
         q, qb = (high, low) if stored(row, col) else (low, high)
         print(f".ic v({prefix}xarr.q_{row}_{col})={q} v({prefix}xarr.qb_{row}_{col})={qb}")
+if op_check:
+    # A bench instrument, as for --check below: the count of cells off the
+    # pattern, for a deck to print after each operating point.
+    cells = [(row, col) for row in range(16) for col in range(16)]
+    terms = [f"(v({prefix}xarr.q_{r}_{c}) {'<' if stored(r, c) else '>'} 0.3)" for r, c in cells]
+    print("bcells_off cells_off 0 v=" + " + ".join(terms))
+    print(".save v(cells_off)")
 if check:
     cells = [(row, col) for row in range(16) for col in range(16)]
     # A bench instrument, not part of the macro: a behavioural source that

@@ -32,7 +32,7 @@
 .include ../spice/korva_core.spice
 .include ../spice/korva_bank.spice
 .include ../trim/codes.spice
-.include pattern_ic.spice
+.include ../build/ic/pattern_ic.spice
 
 * ---- supplies: the macro's VDD, and the bench's own for its drivers and loads
 vdd vdd 0 {vdd}

@@ -31,7 +31,7 @@
 .include ../spice/rowdec.spice
 .include ../spice/va_gen.spice
 .include ../trim/codes.spice
-.include retention_ic.spice
+.include ../build/ic/retention_ic.spice
 
 vdda vdda 0 {vdd}
 vddp vddp 0 {vdd}

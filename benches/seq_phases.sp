@@ -8,6 +8,8 @@ korva-bank seq_phases: the sequencer's transistor netlist against the phase tabl
 * Prints
 *   phase_errors   phase-table violations found (level checks and pairs)
 *   phase_checks   how many checks were made
+*   pair_margin_ns the smallest time by which a pair of the list holds (the
+*                  tightest is SAE falling before PRE_N falls, set by a delay cell)
 *   seq_idd_ua     the sequencer's own mean supply current over a read and a
 *                  write back to back (alternating read and write at 50 MHz)
 *   core_idd_ua    the core's mean supply current (VDDC), same window
@@ -169,7 +171,7 @@ xseq CLK RST_N REQ WE ADDR0 ADDR1 ADDR2 ADDR3
 .include ../spice/va_gen.spice
 .include ../spice/korva_core.spice
 .include ../trim/codes.spice
-.include busy_ic.spice
+.include ../build/ic/busy_ic.spice
 vref vref_src 0 {vref}
 rref vref_src VREF 5k
 xcore VREF TRIM0 TRIM1 TRIM2 TRIM3 A0 A1 A2 A3
@@ -387,6 +389,17 @@ bebr ebr 0 V = 'v(mask) * (bad(v(xcore.boost5), on(35n,50n) ? 1 : 0)
 + + (w4_wl_r < w4_pre_r) + (w4_wl_f > w4_pre_f) + (w4_wr_r < w4_pre_r) + (w4_wr_f > w4_pre_f)
 + + (r4_wl_r < r4_pre_r) + (r4_wl_f > r4_pre_f) + (r4_wl_r < r4_bs_r) + (r4_wl_f > r4_bs_f) + (r4_sae_r < r4_wl_f) + (r4_sae_f > r4_pre_f)
 + + (w5_wl_r < w5_pre_r) + (w5_wl_f > w5_pre_f) + (w5_wr_r < w5_pre_r) + (w5_wr_f > w5_pre_f)'
+* The tightest pair: the smallest of the differences above, in ns (the
+* printed margin of the pair list; a negative value is a violation).
+.meas tran pair_margin_ns param='1e9*min(min(min(min(min(min((w1_wl_r-w1_pre_r),(w1_pre_f-w1_wl_f)),min((w1_wr_r-w1_pre_r),(w1_pre_f-w1_wr_f))),
++ min(min((w2_wl_r-w2_pre_r),(w2_pre_f-w2_wl_f)),min((w2_wr_r-w2_pre_r),(w2_pre_f-w2_wr_f)))),min(min(min((w3_wl_r-w3_pre_r),
++ (w3_wr_r-w3_pre_r)),min((r1_wl_r-r1_pre_r),(r1_pre_f-r1_wl_f))),min(min((r1_wl_r-r1_bs_r),(r1_bs_f-r1_wl_f)),
++ min((r1_sae_r-r1_wl_f),(r1_pre_f-r1_sae_f))))),min(min(min(min((r2_wl_r-r2_pre_r),(r2_pre_f-r2_wl_f)),
++ min((r2_wl_r-r2_bs_r),(r2_bs_f-r2_wl_f))),min(min((r2_sae_r-r2_wl_f),(r2_pre_f-r2_sae_f)),min((r3_wl_r-r3_pre_r),
++ (r3_pre_f-r3_wl_f)))),min(min(min((r3_wl_r-r3_bs_r),(r3_bs_f-r3_wl_f)),min((r3_sae_r-r3_wl_f),(r3_pre_f-r3_sae_f))),
++ min(min((w4_wl_r-w4_pre_r),(w4_pre_f-w4_wl_f)),min((w4_wr_r-w4_pre_r),(w4_pre_f-w4_wr_f)))))),min(min(min(min((r4_wl_r-r4_pre_r),
++ (r4_pre_f-r4_wl_f)),min((r4_wl_r-r4_bs_r),(r4_bs_f-r4_wl_f))),min(min((r4_sae_r-r4_wl_f),(r4_pre_f-r4_sae_f)),
++ min((w5_wl_r-w5_pre_r),(w5_pre_f-w5_wl_f)))),min((w5_wr_r-w5_pre_r),(w5_pre_f-w5_wr_f))))'
 
 * ---- the previous row's BOOST while a read loads a new address --------------
 * The read at 100 moves from row 10 to row 3 as BOOST_EN rises; row 10's

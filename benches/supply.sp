@@ -28,7 +28,7 @@
 .include ../spice/va_gen.spice
 .include ../spice/korva_core.spice
 .include ../trim/codes.spice
-.include supply_ic.spice
+.include ../build/ic/supply_ic.spice
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}

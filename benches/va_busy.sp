@@ -1,18 +1,22 @@
 * korva-bank va_busy: Va under 50 MHz traffic, at trim codes 0 and 15.
 *
-* The core (va_gen, rowdec, array16x16, 16 columns, as korva_core) idles from
-* a settled start, then runs back-to-back accesses from 60 ns to 300 ns, one
-* every 20 ns, writes and reads alternating (writes at 60 + 40j ns), with the
+* The core (va_gen, rowdec, array16x16, 16 columns, as korva_core) idles for
+* 200 ns from a settled start, then runs back-to-back accesses from 200 ns to
+* 440 ns, one every 20 ns, writes and reads alternating (writes at 200 + 40j ns), with the
 * sequencer's phases driven from sources through kit buffers (sg13g2_buf_8):
 * every access discharges one bitline of each column and recharges it from
 * VA after mid-P4. The address and the written data change every access.
 * For each code (0, then 15, by alterparam):
-*   idle      mean Va from 40 to 60 ns
-*   busy_drop idle minus the lowest Va from 60 to 300 ns
-*   dip       peak-to-peak Va over the last four accesses (220 to 300 ns):
+*   idle      mean Va from 180 to 200 ns
+*   busy_drop idle minus the lowest Va from 200 to 440 ns
+*   dip       peak-to-peak Va over the last four accesses (360 to 440 ns):
 *             the reservoir's sawtooth at steady traffic
 * busy_drop_mv and dip_mv are the larger of the two codes; the specification's
 * busy allowance is 40 mV (R1), which snm_read and write_margin assume.
+* The start sets Va to the code's nominal level, 0.75 V + 10 mV x code, which
+* may lie 15 mV from the buffer's own idle level; the 200 ns of idle (about
+* nine of the loop's C/gm time constants) let Va settle there before idle is
+* read (doc/failures.md, entry 22).
 
 .include ../build/xschem/bitcell.spice
 .include ../build/xschem/rowhdr.spice
@@ -33,7 +37,7 @@
 * The code under test replaces the trim table's (0, then 15 by alterparam).
 .param busy_code = 0
 .param trim_sweep_code = {busy_code}
-.include busy_ic.spice
+.include ../build/ic/busy_ic.spice
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -47,20 +51,20 @@ xcore vref trim0 trim1 trim2 trim3 a0 a1 a2 a3
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vdd 0 korva_core
 
-* ---- the sequencer's phases, from 60 ns; a write at 60 + 40j ns, a read 20 ns later
-vspre spre 0 pulse(0 {vdd} 62.5n 100p 100p 14.9n 20n)
-vsboost sboost 0 pulse(0 {vdd} 80n 100p 100p 14.9n 40n)
-vswl swl 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 40n 0) r=0 td=60n
-vswr swr 0 pulse(0 {vdd} 65n 100p 100p 9.9n 40n)
-vssae ssae 0 pulse(0 {vdd} 92.5n 100p 100p 4.9n 40n)
+* ---- the sequencer's phases, from 200 ns; a write at 200 + 40j ns, a read 20 ns later
+vspre spre 0 pulse(0 {vdd} 202.5n 100p 100p 14.9n 20n)
+vsboost sboost 0 pulse(0 {vdd} 220n 100p 100p 14.9n 40n)
+vswl swl 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 40n 0) r=0 td=200n
+vswr swr 0 pulse(0 {vdd} 205n 100p 100p 9.9n 40n)
+vssae ssae 0 pulse(0 {vdd} 232.5n 100p 100p 4.9n 40n)
 * Address: a count, one step each access (from each access's start).
-vsa0 sa0 0 pulse(0 {vdd} 80n 100p 100p 19.9n 40n)
-vsa1 sa1 0 pulse(0 {vdd} 100n 100p 100p 39.9n 80n)
-vsa2 sa2 0 pulse(0 {vdd} 140n 100p 100p 79.9n 160n)
-vsa3 sa3 0 pulse(0 {vdd} 220n 100p 100p 159.9n 320n)
+vsa0 sa0 0 pulse(0 {vdd} 220n 100p 100p 19.9n 40n)
+vsa1 sa1 0 pulse(0 {vdd} 240n 100p 100p 39.9n 80n)
+vsa2 sa2 0 pulse(0 {vdd} 280n 100p 100p 79.9n 160n)
+vsa3 sa3 0 pulse(0 {vdd} 360n 100p 100p 159.9n 320n)
 * Data: even bits and odd bits opposite, turning over at every second write.
-vsdeven sdeven 0 pulse(0 {vdd} 100n 100p 100p 39.9n 80n)
-vsdodd sdodd 0 pulse({vdd} 0 100n 100p 100p 39.9n 80n)
+vsdeven sdeven 0 pulse(0 {vdd} 240n 100p 100p 39.9n 80n)
+vsdodd sdodd 0 pulse({vdd} 0 240n 100p 100p 39.9n 80n)
 xbpre pre_n spre vdrv 0 sg13g2_buf_8
 xbboost boost_en sboost vdrv 0 sg13g2_buf_8
 xbwl wl_en swl vdrv 0 sg13g2_buf_8
@@ -116,10 +120,10 @@ xlo15 lo15 dout15 vdrv 0 sg13g2_inv_1
 
 .control
 * Code 0. Figures are kept in shell variables, which outlive the plot.
-tran 0.2n 300n
-meas tran idle0 avg v(xcore.va) from=40n to=60n
-meas tran low0 min v(xcore.va) from=60n to=300n
-meas tran pp0 pp v(xcore.va) from=220n to=300n
+tran 0.2n 440n
+meas tran idle0 avg v(xcore.va) from=180n to=200n
+meas tran low0 min v(xcore.va) from=200n to=440n
+meas tran pp0 pp v(xcore.va) from=360n to=440n
 let drop = 1000*(idle0 - low0)
 let dip = 1000*pp0
 let level = 1000*idle0
@@ -129,10 +133,10 @@ set level0 = $&level
 * Code 15.
 alterparam busy_code = 15
 reset
-tran 0.2n 300n
-meas tran idle15 avg v(xcore.va) from=40n to=60n
-meas tran low15 min v(xcore.va) from=60n to=300n
-meas tran pp15 pp v(xcore.va) from=220n to=300n
+tran 0.2n 440n
+meas tran idle15 avg v(xcore.va) from=180n to=200n
+meas tran low15 min v(xcore.va) from=200n to=440n
+meas tran pp15 pp v(xcore.va) from=360n to=440n
 let busy_drop15_mv = 1000*(idle15 - low15)
 let dip15_mv = 1000*pp15
 let va15_mv = 1000*idle15

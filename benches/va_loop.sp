@@ -18,13 +18,21 @@
 *                        unity-gain frequency of that code
 *   itail_ua             the OTA's tail current (its only draw from VDD; the
 *                        trim inverters and the tree are static) at code 0
-* Each operating point comes from a 5 us transient (optran, set again after
-* every reset, which clears it) that starts from
-* the cells' checkerboard (retention_ic.spice, written for a bench that places
-* the array as xarr on the net va): Newton's method alone lands the 256
-* symmetric cells on their metastable point, where they would draw far more
-* than the OTA's tail from VA. The DC path through vinj keeps the loop closed
-* for the operating point.
+* Each operating point is ngspice's transient operating point (optran, set
+* again after every reset, which clears it): a 5 us transient from the
+* cells' checkerboard, VA and the row supplies held by .ic
+* (build/ic/retention_op_ic.spice, written for a bench that places the array
+* as xarr on the net va). Newton's method alone, from .nodeset values, did not
+* converge at every corner and code, and the gmin stepping that then follows
+* releases the nodesets and lands the 256 symmetric cells on their metastable
+* point (doc/failures.md, entry 21). The run shows that each operating point
+* is settled: at each code it prints the cells off the checkerboard there
+* (cells_off0, cells_off15, and cells_off, the larger; a bench instrument of
+* the .ic file), and compares Va and the tail current with the end of a
+* 15 us transient from the same .ic states (op_va_shift_mv in mV and
+* op_itail_shift_pct in percent of the tail current, each the larger of the
+* two codes). Project rows hold all three. The DC path through vinj keeps the
+* loop closed for the operating point.
 
 .include ../build/xschem/bitcell.spice
 .include ../build/xschem/rowhdr.spice
@@ -37,7 +45,7 @@
 .include ../array/array16x16.spice
 .include ../spice/column.spice
 .include ../trim/codes.spice
-.include retention_ic.spice
+.include ../build/ic/retention_op_ic.spice
 
 .param code = 0
 .param isel = 0
@@ -122,17 +130,18 @@ xlo15 lo15 dout15 vdd 0 sg13g2_inv_1
 
 .save v(va) v(inn) i(vinj) i(vmva)
 
-* Sparse, not the configuration's KLU: with KLU this deck's transient
-* operating point (optran) stops at "timestep too small" at every corner,
-* while Sparse settles it; the deck is small and its runs are short.
-.options sparse
+* Sparse, not the configuration's KLU (doc/failures.md, entry 17). noinit:
+* no listing of the transient's initial solution in the log.
+.options sparse noinit
 
 .control
+* code 0: its operating point (op1), voltage run (ac1), current run (ac2)
 optran 0 0 0 10n 5u 0
 op
 let itail_ua = 1e6*i(vmva)
-print itail_ua
-* code 0: voltage run (ac1), then current run (ac2)
+let va0_mv = 1000*v(va)
+let cells_off0 = v(cells_off)
+print itail_ua va0_mv cells_off0
 ac dec 20 10 10g
 let tv = -v(va)/v(inn)
 alterparam isel = 1
@@ -149,11 +158,16 @@ meas ac a0_db find tdb at=10
 let pm0_deg = 180 + ph0
 let ugf0_mhz = ugf0/1e6
 print a0_db ugf0_mhz pm0_deg
-* code 15: voltage run (ac3), then current run (ac4)
+* code 15: its operating point (op2), voltage run (ac3), current run (ac4)
 alterparam isel = 0
 alterparam code = 15
 reset
 optran 0 0 0 10n 5u 0
+op
+let itail15_ua = 1e6*i(vmva)
+let va15_mv = 1000*v(va)
+let cells_off15 = v(cells_off)
+print itail15_ua va15_mv cells_off15
 ac dec 20 10 10g
 let tv = -v(va)/v(inn)
 alterparam isel = 1
@@ -176,5 +190,41 @@ if pm15_deg < ac2.pm0_deg
   let ugf_mhz = ugf15_mhz
 end
 print pm_deg ugf_mhz
+* The operating points against the end of a 15 us transient from the
+* cells' .ic states, code 15 (tran1) then code 0 (tran2): Va and the tail
+* current over its last microsecond.
+alterparam isel = 0
+reset
+optran 0 0 0 10n 5u 0
+tran 10n 15u
+meas tran va15_long avg v(va) from=14u to=15u
+meas tran it15_long avg i(vmva) from=14u to=15u
+* a measure's result lasts only as long as its plot: keep the shifts
+let shift15_mv = abs(op2.va15_mv - 1000*va15_long)
+let ishift15_pct = 100*abs(op2.itail15_ua - 1e6*it15_long)/op2.itail15_ua
+set shift15 = $&shift15_mv
+set ishift15 = $&ishift15_pct
+alterparam code = 0
+reset
+optran 0 0 0 10n 5u 0
+tran 10n 15u
+meas tran va0_long avg v(va) from=14u to=15u
+meas tran it0_long avg i(vmva) from=14u to=15u
+let shift0_mv = abs(op1.va0_mv - 1000*va0_long)
+let op_va_shift_mv = shift0_mv
+if $shift15 > shift0_mv
+  let op_va_shift_mv = $shift15
+end
+let ishift0_pct = 100*abs(op1.itail_ua - 1e6*it0_long)/op1.itail_ua
+let op_itail_shift_pct = ishift0_pct
+if $ishift15 > ishift0_pct
+  let op_itail_shift_pct = $ishift15
+end
+print op_va_shift_mv op_itail_shift_pct
+let cells_off = op2.cells_off15
+if op1.cells_off0 > op2.cells_off15
+  let cells_off = op1.cells_off0
+end
+print cells_off
 .endc
 .end

@@ -31,7 +31,7 @@
 .include ../spice/column.spice
 .include ../spice/va_gen.spice
 .include ../trim/codes.spice
-.include retention_ic.spice
+.include ../build/ic/retention_ic.spice
 
 vdd vdd 0 {vdd}
 vref vref_src 0 {vref}

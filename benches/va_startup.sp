@@ -22,7 +22,13 @@
 * All 256 cells then resolve together as the rows pass about 0.6 V; at ss_cold
 * that burst stopped the run with 'Timestep too small' at reltol 1e-3, so the
 * deck tightens reltol to 1e-4 (at ss_cold it then gives the ready_us, within
-* 1 ns, of a run with the time step capped at 1 ns).
+* 1 ns, of a run with the time step capped at 1 ns). With the extracted array
+* the same burst stopped the run at tt, ss_cold and sf_cold ('Timestep too
+* small'; KLU or Sparse, gmin, maxord, a 1 ns step cap at ss_cold alike): the
+* cells' currents there are femtoamperes to picoamperes, under the default
+* abstol of 1 pA, so the deck also sets abstol 1e-15 A and chgtol 1e-17 C.
+* At tt the run is then ready at 1.7346 us, against 1.7343 us with the time
+* step capped at 1 ns (doc/failures.md, entry 31).
 
 .include ../build/xschem/bitcell.spice
 .include ../build/xschem/rowhdr.spice
@@ -36,7 +42,7 @@
 .include ../spice/column.spice
 .include ../spice/va_gen.spice
 .include ../trim/codes.spice
-.include retention_ic.spice
+.include ../build/ic/retention_ic.spice
 .param va_ic = 0.02
 
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -105,7 +111,7 @@ xlo13 lo13 dout13 vdd 0 sg13g2_inv_1
 xlo14 lo14 dout14 vdd 0 sg13g2_inv_1
 xlo15 lo15 dout15 vdd 0 sg13g2_inv_1
 
-.options reltol=1e-4
+.options reltol=1e-4 abstol=1e-15 chgtol=1e-17
 .save v(va) v(xva.tap)
 
 .control

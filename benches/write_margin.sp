@@ -52,6 +52,12 @@ vwl wl 0 {vdd}
 xcell bl blb wl vrow vdd 0 q qb bitcell
 .ic v(q)=0.75 v(qb)=0
 
+* reltol 1e-4: at reltol 1e-3 one mismatch sample of the 50 at sf_cold
+* (sample 14) stopped with 'Timestep too small' where its cell flips at the
+* busy level; at 1e-4 it runs and gives an ordinary margin (453.7 mV)
+* (doc/failures.md, entry 30).
+.options reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -67,10 +67,20 @@ C {lab_pin.sym} 660 -210 0 0 {name=l37 lab=n2}
 C {lab_pin.sym} 620 -180 0 0 {name=l38 lab=GA}
 C {lab_pin.sym} 660 -150 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 660 -180 0 0 {name=l40 lab=VSS}
-T {VDD header 1.0/0.13: lifts the row (about 30 fF, Va to VDD) to within
-20 mV of VDD in about 1 ns; off, it leaks about 5 nA at ff, 105 C with
-VDD - Va across it (a longer device leaks less but is slower)} 900 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -380 0 0 {name=MPH l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VDD header 2.5/0.13 (drawn as five 0.5 um fingers): lifts the row (about
+30 fF, Va to VDD), then carries the read current of the row's 16 cells, whose
+1 nodes on VDD charge their bitlines up from Va through the access devices.
+The read row's worst sag under VDD from 1 ns after its wordline opens (limit
+20 mV, pattern_row_supply), pattern runs on the extracted array:
+  1.0 um: 21.3 mV at tt, 13 of 16 reads over;
+  1.5 um: 13.6 mV at tt, 16.1 at fs_hot, 23.0 at ff_hot (13 of 16 over);
+  2.5 um: 8.0 mV at tt, 13.2 at ff_hot, none over.
+The sag scales as 1/W. Off, it leaks into the row with VDD - Va across it,
+and that current leaves through the VA header into VA: at ff_hot the array's
+VDD current is 0.207 uA with 1.0 um, 0.334 uA with 2.5 um; retention (VDD
+plus VA current) stays 0.653 uA of 2 uA (extracted array, signoff/array.toml).
+A longer device leaks less but is slower.} 900 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -380 0 0 {name=MPH l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -410 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 920 -380 0 0 {name=l42 lab=GA}
 C {lab_pin.sym} 960 -350 0 0 {name=l43 lab=VROW}

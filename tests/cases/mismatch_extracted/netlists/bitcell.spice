@@ -1,0 +1,3 @@
+* bitcell, extracted by Magic
+.subckt bitcell BL BLB WL VROW VDD VSS Q QB
+.ends bitcell

@@ -1,0 +1,235 @@
+# Design failures
+
+Each failure met while building korva-bank: what failed, its cause, its fix.
+Figures are from the schematic (ngspice through `signoff sim`) unless a
+line says otherwise.
+
+## Cell and column
+
+1. **Sense amplifier hysteresis.** The first output latch (NAND2 pair on the
+   StrongARM outputs) biased each decision toward DOUT's last state by about
+   19 mV. Cause: which of the two latch outputs carried the larger gate load
+   depended on the state that the output latch held. Fix: an inverter on each
+   latch output, feeding a NOR2 output latch; hysteresis 3.6 mV.
+2. **Sense amplifier offset over budget.** Offset sigma 14.7 mV against 12 mV
+   (30 mismatch samples, scratch bench). Cause: input pair 1.2/0.25 and latch
+   NMOS 0.5/0.13 too small. Fix: input pair 2.0/0.25, latch NMOS 1.0/0.25;
+   9.8 mV.
+3. **write_margin samples gave no value.** 24 of 50 samples at tt reported
+   "never flips back". Cause: a cell that cannot hold Q = 0 with its wordline
+   high at the busy level flips back while its bitline returns, before the
+   other bitline's ramp; the flip finder searched only after it. Fix: the
+   finder searches from the end of the bitline's descent, so that side's
+   margin is its level; test case `flip_back_on_release`.
+4. **Flip finder misread a held-bitline fault.** Ramp windows were found at a
+   1 mV threshold, so a 2 mV shift of the held bitline looked like a second
+   ramp. Fix: ramp windows at 10 mV; the 1 mV hold check (R2) stays.
+5. **A planted fault that the design outgrew.** Drawing the access devices
+   at the pull-down's width (beta ratio 1) leaves read SNM at 146.6 mV at
+   fs_hot and 213.2 mV at tt, above the 120 mV limit: with the bitlines at Va
+   and the cell at VDD the cell holds. The fault stays, unmet, in
+   signoff/pending; a second fault that the row does catch was added beside it
+   (see doc/design_review.rst).
+
+## Va generator
+
+6. **Va - tap at code 15, 1.08 V (R7).** -23 mV at fs_hot with the first OTA
+   (PMOS mirror 80/1, input pair 10/1). Cause: low gain (the kit's NMOS is
+   DIBL-limited: intrinsic gain 30 to 50 even at L = 2 to 8 um) and the output
+   PMOS near triode with 0.18 V across it. Attempts: PMOS 160/2 with NMOS 20/4
+   gave -12.6 mV (ss_cold); PMOS 320/1 with NMOS 20/4, -10.5 mV; PMOS 320/1
+   with the tail from VREF, -10.2 mV; the wider pair that entry 10 needs
+   (120/2.5, mirror 400/1.5), -14.4 mV at fs_hot. Still over 3 mV: listed in
+   signoff/pending. The gain a five-transistor OTA on this kit's NMOS can
+   give looks short of it. The specification fixes the topology (a
+   five-transistor NMOS-input OTA: no cascode, no second stage), so the row
+   stays listed, unmet, with its best figure.
+7. **va_loop's operating point put every cell at its metastable point**
+   (Q = QB = 0.31 V), loading VA with 76 uA. Cause: ngspice applies .ic only
+   to a transient's operating point. Fix: the benches start from .nodeset
+   values (and the va benches from an operating point found by a transient).
+8. **Tail current low after a 1 us optran.** 57.6 uA against 68.5 uA. Cause:
+   the tail bias settles in about 2 us (1.1 MOhm into the tail mirror's gate
+   capacitance). Fix: 5 us.
+9. **va_startup: 'Timestep too small' at ss_cold** while all 256 cells
+   resolved together at power-up. Fix: start from the operating point, and
+   reltol 1e-4 in that deck.
+10. **Va sags 46.1 mV (code 0) and 56.6 mV (code 15) under 50 MHz traffic at
+    tt** (va_busy with the former OTA and every other block as built now;
+    43.5 and 53.6 mV when first seen), over the 40 mV that snm_read and
+    write_margin assume (R1).
+    Cause: the input pair (20/4 um at 34 uA) is in strong inversion, so its
+    gm is 0.32 mS (operating point of va_gen alone at tt; unity-gain frequency 2.15 MHz in va_loop), and the
+    ~10 uA mean recharge current needs about 35 mV of input error on top of
+    the reservoir's 13 to 16 mV sawtooth. Fix: a wider, weakly inverted
+    input pair (gm 0.83 mS at tt). Attempts (va_busy, worst corner):
+    160/1 um pair with a 640/0.5 um mirror sagged 28 mV at most but left
+    Va 15.7 mV above its tap at ff_hot, 1.32 V (va_startup missed its
+    10 mV); 100/2.5 um on 80 tail units held va_startup but sagged 43.9 mV
+    at fs_hot; built: 120/2.5 um, mirror 400/1.5 um, 100 tail units, 37.1 mV
+    at fs_hot, 32.2 mV at tt. Va - tap at code 15, 1.08 V (R7, entry 6) moved
+    from -10.2 mV (ss_cold) to -14.4 mV (fs_hot) with it.
+
+## Whole macro and benches
+
+11. **The pattern run took 24 minutes at 0.96 V and more at 1.2 V**, over the
+    20 minutes a run may take (R11). Causes: ngspice's default Sparse solver
+    spent most of the transient's operating point (4.5 minutes of gmin
+    stepping with the 512 cell nodes held by .ic) and a third of each
+    transient iteration factoring the macro's 14,000-equation matrix. Fix:
+    the KLU solver: the operating point in 46 s, and 100 ns of the macro in
+    2.6 minutes instead of 5.2. (Starting the cells from .nodeset in place of
+    .ic was tried and dropped: after gmin stepping every cell sat at its
+    metastable middle, 0.33 V on both nodes. The pattern run now counts the
+    cells off the inverse pattern at 0.1 ns, start_errors.) Still open: in
+    the CI run of 2026-12-25, with eight runs sharing eight cores, the
+    pattern run at ss_cold took 21.2 minutes (pending: run_minutes).
+12. **The column output latch starts metastable in an operating point.** At
+    idle with no SAE pulse, DOUT sat at 0.59 V and each column drew 16 uA
+    through the latch's gates (retention bench, periphery current). Cause: a
+    bistable latch with both set inputs idle has a middle solution, which the
+    operating point can find. Fix: the benches that never read start the
+    DOUT nodes at 0 (.nodeset); in the macro the first read sets them.
+13. **The pattern checker counted an access in reset.** The first run showed
+    17 writes for 16: REQ was high during reset and READY is high in reset.
+    Cause: the checker did not look at RST_N. Fix: an access starts only
+    where RST_N was high before the edge (test case `req_in_reset`).
+14. **The pattern run simulated the macro twice.** Its run logs showed two
+    analyses. Cause: in batch mode ngspice runs the deck's analysis once more
+    after the .control block when the netlist holds a .meas line (here the
+    start check's). Fix: the pattern deck's .control block ends with `quit`;
+    one run of the macro now takes about half the time it seemed to.
+15. **The read row's supply sagged 40 to 55 mV under VDD at ff_hot** (pattern
+    run, row supply check). Cause: the write driver's cross-coupled PMOS pair
+    held the undischarged bitline at VA in reads too, so the read row's cells,
+    on VDD, fed it through their pull-ups and access devices, through the
+    1.0 um VDD header. Fix: the pair reaches VA through an enable PMOS that is
+    on only while WR_EN is high (wrdrv); in a read the undischarged bitline
+    floats and the path stops.
+16. **The write row's supply dipped 21 to 26 mV under VA for over 1 ns at
+    ss_cold** while its cells flipped (pattern run). Cause: the 1.0 um VA
+    header, with only -Va on its gate. Fix: VA header 2.0 um (it is on in
+    idle, so its width costs no leakage).
+17. **va_loop gave no value at any corner in CI** ("Transient op failed,
+    timestep too small"). Cause: with the configuration's KLU solver the
+    deck's transient operating point (optran) does not converge; the same
+    deck converges with Sparse. Fix: `.options sparse` in benches/va_loop.sp,
+    a small deck whose runs are short either way.
+21. **va_loop's phase margin was taken about a transient's end point.**
+    signoff noted that each operating point converged only by ngspice's
+    transient fallback (optran, from the cells' .ic states), so the loop could
+    have been linearised about an unsettled Va or tail current. Tried: .nodeset
+    values of the checkerboard (one node a line, plain numbers: a parameter
+    expression there is a syntax error) with up to 1000 Newton iterations.
+    At tt Newton's method converged with every cell in its state (tail
+    87.625 uA against 87.638, phase margin 78.73 against 78.74 deg), but at
+    the crossing ss, -40 C, 1.32 V (code 0) and ss with bcs passives it did
+    not, and the gmin stepping that followed released the nodesets and put
+    128 cells on their metastable point; 10,000 iterations ran over ten
+    minutes without converging. Fix: the transient operating point stays,
+    and the deck shows that it is settled: at each code it compares Va and
+    the tail current with the end of a 15 us transient from the same start
+    (project rows va_loop_op_va, 0.5 mV, and va_loop_op_tail, 1 %) and counts
+    the cells off the checkerboard (va_loop_op_cells, 0). At ss, -40 C,
+    1.32 V the shifts were 5e-5 mV and 3e-4 % (`signoff sim
+    corners/crossings.toml va_loop --corner ss_cold_hv`, schematic blocks
+    with the extracted array).
+22. **va_busy read "idle" before Va had settled.** On the extracted array
+    the row va_busy_drop read 41.3 mV at fs_hot, code 15 (limit 40; 37.1 mV
+    on the schematic array), and a reservoir of 20 tiles in place of 16 made
+    it worse, 42.4 mV, though its sawtooth fell from 17.9 to 15.1 mV. Cause:
+    the run starts Va at the code's nominal level (0.90 V at code 15) and
+    read idle Va from 40 to 60 ns, two to three of the loop's C/gm time
+    constants in; at fs_hot the buffer's own level is 14 mV lower (R7), so
+    idle read 2 to 4 mV high, and more with the larger reservoir. Fix: 200 ns
+    of idle before the traffic, idle read from 180 to 200 ns: 33.8 mV at
+    fs_hot, 33.0 at tt, 29.0 at ss_cold (`signoff sim signoff/korva.toml
+    va_busy`, extracted array, 16 tiles kept).
+
+## Sequencer
+
+18. **The previous row's BOOST pulsed at the start of each access.**
+    BOOST_EN rose on the edge that loads the new address, before the
+    decoder had dropped the old row's select. Cause: the address reaches the
+    row select through the clock gate, a flop, the predecoder and the NOR,
+    about one delay cell's time at tt. Fix: two sg13g2_dlygate4sd3 cells on
+    BOOST_EN (rtl/korva_seq.sv).
+19. **SAE and PRE_N fell on the same edge** (mid-P4), so the sense
+    amplifier could still be enabled while the bitlines began to
+    equalise (R4). Fix: a delay cell on PRE_N, so SAE falls first.
+20. **The sequencer draws 109 to 118 uA at tt**, over its ~90 uA budget
+    (R5): 50 MHz traffic through 59 kit cells, 29 of them flops (Yosys
+    stat), and drivers sized for 16 loads each. Not fixed; the macro's
+    supply row is met. Listed in signoff/pending (seq_current).
+
+## Layout
+
+23. **The first GDS was 200 times too large.** The kit's Magic start-up file
+    sets `units microns`, and the first bitcell script converted its
+    coordinates to 5 nm internal units; Magic's own DRC passed the huge
+    shapes. Fix: the scripts give coordinates in microns.
+24. **Metal1 end caps on contacts (M1.c1).** Magic's DRC was clean, but the
+    kit's KLayout deck flagged contacts at the ends of Metal1 lines: it allows
+    the short end cap on one side, or on two opposite sides, only. Fix:
+    Metal1 0.05 um past two opposite sides of every contact; the bitcell grew
+    from 2.87 to 2.92 um tall.
+25. **Row header LVS: VDD shorted to GB.** One Metal1 column joined the last
+    PMOS diffusion (VDD) to the drain of the NMOS on GB. Fix: a VDD riser of
+    its own, and GB taken across to the other GB contact in Metal1.
+26. **Bitline coupling.** With the Metal3 bitlines at the cells' side edges,
+    neighbouring columns' lines ran 0.30 um apart: BL7 to BL8 coupled 9.5 fF,
+    and a bitline's wiring was 14.8 fF. Fix: the lines 0.59 um in from the
+    edges; 3.2 fF between columns, 11.0 fF of wiring a bitline (extracted).
+27. **Stale labels in the array.** Magic's `load` reopened the previous
+    run's array16x16.mag, so the old labels stayed and LVS found each BL port
+    in two places. Fix: the script deletes the file first.
+28. **The extracted array at -40 C on KLU.** In benches/retention_array.sp at
+    sf_cold, KLU took about 130 Newton iterations a time point (357 s); Sparse
+    took 19 s. Fix: signoff/array.toml runs Sparse. (The macro benches of
+    signoff/korva.toml keep KLU: there the extracted array ran retention and
+    bitline_split at ss_cold and sf_cold in about a minute.)
+29. **The wide-metal check hid gaps between two wide lines.** klayout's
+    separation check with shielding on, as the kit's deck runs it, let the
+    wide part's own edges screen the gap between two wide lines. Fix:
+    layout/rules.py measures without shielding; test `test_two_wide_lines`.
+
+## Corners and extraction
+
+30. **One write_margin sample stopped at sf_cold.** Of the 50 fixed-seed
+    samples at sf_cold (extracted cell, `make mismatch`), sample 14 stopped
+    with 'Timestep too small' where its cell flips at the busy level, with
+    KLU at reltol 1e-3; the same deck ran with reltol 1e-4, or with Sparse,
+    and gave an ordinary margin, 453.7 mV. Fix: reltol 1e-4 in
+    benches/write_margin.sp; all 50 samples at sf_cold then run (mean minus
+    three sigma 407.6 mV, `signoff sim signoff/korva.toml write_margin
+    --corner sf_cold --samples 50`).
+31. **va_startup stopped on the extracted array, at tt too.** 'Timestep too
+    small' at 1.22 us at tt (1.77 us at ss_cold, 1.36 us at sf_cold), where
+    the 256 cells resolve together as the rows pass about 0.6 V (first seen
+    at ss_cold on the schematic array, entry 9). KLU or Sparse, gmin 1e-13,
+    maxord 2 and a 2 or 3 ns step cap all stopped at the same point; a 1 ns
+    cap ran at tt (ready at 1.7343 us, in 6.5 minutes) but not at ss_cold,
+    nor did abstol 1e-14 there. Cause: the cells' currents there are
+    femtoamperes to picoamperes, under the default abstol of 1 pA, so
+    Newton's method's convergence test did not hold them. Fix: abstol
+    1e-15 A and chgtol 1e-17 C in the deck: ready at 1.7346 us at tt and
+    2.27 us at worst (ss_cold), every corner (`signoff sim
+    signoff/korva.toml va_startup`, extracted array).
+32. **bitline_split stopped at tt, -40 C, on the extracted array.** 'Timestep
+    too small' 0.93 ns into the run, on the node of wordline 0, in one of the
+    ten runs of a whole signoff run. Cause: as in entry 31, the idle cells'
+    currents at -40 C are femtoamperes, under the default abstol. Fix:
+    abstol 1e-15 A and chgtol 1e-17 C in benches/bitline_split.sp; tt, ss_cold
+    and fs_hot at both temperature ends then ran, 619.8 mV at worst
+    (ss_cold, -40 C), in 2.6 minutes for the six runs on four cores.
+33. **The read row's supply sagged 21 mV on the extracted array.** With the
+    drawn array, pattern_row_supply counted 13 of 16 reads at tt whose row
+    supply fell more than 20 mV under VDD (21.3 mV worst), and 13 at ff_hot
+    with a 1.5 um header (23.0 mV). Cause: in a read, the 16 cells' 1 nodes,
+    on VDD, charge their bitlines up from Va through the access devices, and
+    the 1.0 um VDD header carries that current; the estimated wire loads had
+    hidden part of it. Fix: the VDD header at 2.5/0.13 um, five 0.5 um
+    fingers (xschem/rowhdr.sch, layout/rowhdr.tcl): worst sag 8.0 mV at tt
+    and 13.2 mV at ff_hot, no access over (`signoff sim signoff/korva.toml
+    pattern --corner tt,ff_hot`, extracted array); the array's retention
+    current at ff_hot stays 0.653 uA (signoff/array.toml).
