@@ -25,9 +25,11 @@ and Va start there too.
 The values are .ic lines, which hold those nodes while ngspice finds the
 transient's operating point. (.nodeset is not enough: after gmin stepping the
 operating point put every cell at its metastable middle, 0.33 V on both
-nodes.) With --op-check the file also holds cells_off, a node whose voltage
-is the number of cells off the pattern (a stored 1 under 0.3 V, a stored 0
-above it), for a deck to print after an operating point. With --check the
+nodes.) With --op-check the file also gives the same states as .nodeset lines (the
+starting guess of Newton's method for an operating point) and saves every
+cell's q node, so that a deck can count, in its .control section after an
+operating point, the cells off the pattern (a stored 1 under 0.3 V, a
+stored 0 above it). With --check the
 file also prints start_errors, the number of cells that are not in the
 pattern's state 0.1 ns into the run (a stored 1 above 0.3 V, a
 stored 0 below it), counted by a behavioural source of the bench that only
@@ -62,12 +64,23 @@ for row in range(16):
         q, qb = (high, low) if stored(row, col) else (low, high)
         print(f".ic v({prefix}xarr.q_{row}_{col})={q} v({prefix}xarr.qb_{row}_{col})={qb}")
 if op_check:
-    # A bench instrument, as for --check below: the count of cells off the
-    # pattern, for a deck to print after each operating point.
-    cells = [(row, col) for row in range(16) for col in range(16)]
-    terms = [f"(v({prefix}xarr.q_{r}_{c}) {'<' if stored(r, c) else '>'} 0.3)" for r, c in cells]
-    print("bcells_off cells_off 0 v=" + " + ".join(terms))
-    print(".save v(cells_off)")
+    # The same states as .nodeset lines, the starting guess of Newton's
+    # method for a deck's operating point (.ic holds only a transient's).
+    print(f".nodeset v({prefix}va)={{va_ic}}")
+    for row in range(16):
+        print(f".nodeset v({prefix}xarr.vrow_{row})={{va_ic}}")
+    for row in range(16):
+        for col in range(16):
+            high, low = "{va_ic}", "0"
+            q, qb = (high, low) if stored(row, col) else (low, high)
+            print(f".nodeset v({prefix}xarr.q_{row}_{col})={q} v({prefix}xarr.qb_{row}_{col})={qb}")
+    # The cells' q nodes, for a deck that counts the cells off the pattern
+    # after an operating point. (A behavioural source that counted them as a
+    # node of the circuit stopped the transient operating point at sf_cold:
+    # its output jumps by 1 V as a cell crosses 0.3 V, doc/failures.md,
+    # entry 34.)
+    for row in range(16):
+        print(".save " + " ".join(f"v({prefix}xarr.q_{row}_{col})" for col in range(16)))
 if check:
     cells = [(row, col) for row in range(16) for col in range(16)]
     # A bench instrument, not part of the macro: a behavioural source that

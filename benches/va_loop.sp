@@ -18,17 +18,24 @@
 *                        unity-gain frequency of that code
 *   itail_ua             the OTA's tail current (its only draw from VDD; the
 *                        trim inverters and the tree are static) at code 0
-* Each operating point is ngspice's transient operating point (optran, set
-* again after every reset, which clears it): a 5 us transient from the
-* cells' checkerboard, VA and the row supplies held by .ic
-* (build/ic/retention_op_ic.spice, written for a bench that places the array
-* as xarr on the net va). Newton's method alone, from .nodeset values, did not
-* converge at every corner and code, and the gmin stepping that then follows
-* releases the nodesets and lands the 256 symmetric cells on their metastable
-* point (doc/failures.md, entry 21). The run shows that each operating point
+* Each operating point is found by Newton's method from .nodeset values
+* (the cells' checkerboard, VA and the row supplies;
+* build/ic/retention_op_ic.spice, written for a bench that places the array
+* as xarr on the net va), gmin and source stepping off; where Newton's
+* method does not converge (at tt, ff_hot and fs_hot), by ngspice's transient
+* operating point that follows, a 5 us transient from the .ic states (optran
+* 1 0 0 10n 5u 0; the log then notes "Transient op started"). Newton's
+* method converged at ss_cold and sf_cold; the transient alone stalled at
+* sf_cold; gmin stepping lands the 256 symmetric cells on their metastable
+* point, and a supply ramp in the transient flips about half of them
+* (doc/failures.md, entries 21 and 34). Should that operating point leave
+* any cell off the checkerboard, the deck takes the transient operating
+* point alone (optran 0 0 0 10n 5u 0) and prints opmode 2 for that code,
+* else opmode 1; every analysis of a code takes the same path. The run shows that each operating point
 * is settled: at each code it prints the cells off the checkerboard there
-* (cells_off0, cells_off15, and cells_off, the larger; a bench instrument of
-* the .ic file), and compares Va and the tail current with the end of a
+* (cells_off0, cells_off15, and cells_off, the larger; counted in the
+* control section from the cells' q nodes, which the .ic file saves), and
+* compares Va and the tail current with the end of a
 * 15 us transient from the same .ic states (op_va_shift_mv in mV and
 * op_itail_shift_pct in percent of the tail current, each the larger of the
 * two codes). Project rows hold all three. The DC path through vinj keeps the
@@ -135,18 +142,58 @@ xlo15 lo15 dout15 vdd 0 sg13g2_inv_1
 .options sparse noinit
 
 .control
-* code 0: its operating point (op1), voltage run (ac1), current run (ac2)
-optran 0 0 0 10n 5u 0
+* Plots: ac1 to ac4 (codes 0 and 15, voltage then current run), tran1 and
+* tran2; the operating points' figures are kept in variables, since the
+* number of op plots depends on the path taken. reset clears optran, so
+* each analysis sets it again to the path its code took.
+* the operating point at code 0: Newton's method from the .nodeset
+* states (gmin and source stepping off) where it lands on the checkerboard,
+* else the transient operating point (opmode0 1 or 2); cells off the
+* checkerboard: a stored 1 under 0.3 V, a stored 0 above it
+optran 1 0 0 10n 5u 0
 op
+let cells_off_now = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    set node = "xarr.q_{$r}_{$c}"
+    let vq = v($node)
+    let stored = ($r + $c) - 2*floor(($r + $c)/2)
+    let cells_off_now = cells_off_now + stored*(vq lt 0.3) + (1 - stored)*(vq gt 0.3)
+  end
+end
+set opmode = 1
+if cells_off_now > 0
+  optran 0 0 0 10n 5u 0
+  op
+let cells_off_now = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    set node = "xarr.q_{$r}_{$c}"
+    let vq = v($node)
+    let stored = ($r + $c) - 2*floor(($r + $c)/2)
+    let cells_off_now = cells_off_now + stored*(vq lt 0.3) + (1 - stored)*(vq gt 0.3)
+  end
+end
+  set opmode = 2
+end
 let itail_ua = 1e6*i(vmva)
 let va0_mv = 1000*v(va)
-let cells_off0 = v(cells_off)
-print itail_ua va0_mv cells_off0
+set itail0 = $&itail_ua
+set va0 = $&va0_mv
+set cells0 = $&cells_off_now
+set opmode0 = $opmode
+let cells_off0 = cells_off_now
+let opmode0 = $opmode
+print itail_ua va0_mv cells_off0 opmode0
 ac dec 20 10 10g
 let tv = -v(va)/v(inn)
 alterparam isel = 1
 reset
-optran 0 0 0 10n 5u 0
+if $opmode = 1
+  optran 1 0 0 10n 5u 0
+else
+  optran 0 0 0 10n 5u 0
+end
 ac dec 20 10 10g
 let ti = i(vinj)/(1 - i(vinj))
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
@@ -158,21 +205,57 @@ meas ac a0_db find tdb at=10
 let pm0_deg = 180 + ph0
 let ugf0_mhz = ugf0/1e6
 print a0_db ugf0_mhz pm0_deg
-* code 15: its operating point (op2), voltage run (ac3), current run (ac4)
 alterparam isel = 0
 alterparam code = 15
 reset
-optran 0 0 0 10n 5u 0
+* the operating point at code 15: Newton's method from the .nodeset
+* states (gmin and source stepping off) where it lands on the checkerboard,
+* else the transient operating point (opmode15 1 or 2); cells off the
+* checkerboard: a stored 1 under 0.3 V, a stored 0 above it
+optran 1 0 0 10n 5u 0
 op
+let cells_off_now = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    set node = "xarr.q_{$r}_{$c}"
+    let vq = v($node)
+    let stored = ($r + $c) - 2*floor(($r + $c)/2)
+    let cells_off_now = cells_off_now + stored*(vq lt 0.3) + (1 - stored)*(vq gt 0.3)
+  end
+end
+set opmode = 1
+if cells_off_now > 0
+  optran 0 0 0 10n 5u 0
+  op
+let cells_off_now = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    set node = "xarr.q_{$r}_{$c}"
+    let vq = v($node)
+    let stored = ($r + $c) - 2*floor(($r + $c)/2)
+    let cells_off_now = cells_off_now + stored*(vq lt 0.3) + (1 - stored)*(vq gt 0.3)
+  end
+end
+  set opmode = 2
+end
 let itail15_ua = 1e6*i(vmva)
 let va15_mv = 1000*v(va)
-let cells_off15 = v(cells_off)
-print itail15_ua va15_mv cells_off15
+set itail15 = $&itail15_ua
+set va15 = $&va15_mv
+set cells15 = $&cells_off_now
+set opmode15 = $opmode
+let cells_off15 = cells_off_now
+let opmode15 = $opmode
+print itail15_ua va15_mv cells_off15 opmode15
 ac dec 20 10 10g
 let tv = -v(va)/v(inn)
 alterparam isel = 1
 reset
-optran 0 0 0 10n 5u 0
+if $opmode = 1
+  optran 1 0 0 10n 5u 0
+else
+  optran 0 0 0 10n 5u 0
+end
 ac dec 20 10 10g
 let ti = i(vinj)/(1 - i(vinj))
 let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
@@ -195,35 +278,44 @@ print pm_deg ugf_mhz
 * current over its last microsecond.
 alterparam isel = 0
 reset
-optran 0 0 0 10n 5u 0
+if $opmode = 1
+  optran 1 0 0 10n 5u 0
+else
+  optran 0 0 0 10n 5u 0
+end
 tran 10n 15u
 meas tran va15_long avg v(va) from=14u to=15u
 meas tran it15_long avg i(vmva) from=14u to=15u
 * a measure's result lasts only as long as its plot: keep the shifts
-let shift15_mv = abs(op2.va15_mv - 1000*va15_long)
-let ishift15_pct = 100*abs(op2.itail15_ua - 1e6*it15_long)/op2.itail15_ua
+let shift15_mv = abs($va15 - 1000*va15_long)
+let ishift15_pct = 100*abs($itail15 - 1e6*it15_long)/$itail15
 set shift15 = $&shift15_mv
 set ishift15 = $&ishift15_pct
 alterparam code = 0
 reset
-optran 0 0 0 10n 5u 0
+set opmode = $opmode0
+if $opmode = 1
+  optran 1 0 0 10n 5u 0
+else
+  optran 0 0 0 10n 5u 0
+end
 tran 10n 15u
 meas tran va0_long avg v(va) from=14u to=15u
 meas tran it0_long avg i(vmva) from=14u to=15u
-let shift0_mv = abs(op1.va0_mv - 1000*va0_long)
+let shift0_mv = abs($va0 - 1000*va0_long)
 let op_va_shift_mv = shift0_mv
 if $shift15 > shift0_mv
   let op_va_shift_mv = $shift15
 end
-let ishift0_pct = 100*abs(op1.itail_ua - 1e6*it0_long)/op1.itail_ua
+let ishift0_pct = 100*abs($itail0 - 1e6*it0_long)/$itail0
 let op_itail_shift_pct = ishift0_pct
 if $ishift15 > ishift0_pct
   let op_itail_shift_pct = $ishift15
 end
 print op_va_shift_mv op_itail_shift_pct
-let cells_off = op2.cells_off15
-if op1.cells_off0 > op2.cells_off15
-  let cells_off = op1.cells_off0
+let cells_off = $cells15
+if $cells0 > $cells15
+  let cells_off = $cells0
 end
 print cells_off
 .endc

@@ -15,7 +15,7 @@ Severity: **high**, a wrong figure or a macro that fails at a corner;
 
 Results name their run. Unless a row says otherwise, "CI run" is the run of
 ``signoff run`` on signoff/korva.toml, signoff/bitcell.toml and
-signoff/array.toml of {CI_DATE} on a clean clone ({CI_MINUTES} minutes); the
+signoff/array.toml of 2026-12-25 on a clean clone (53 minutes); the
 cell rows (snm_read, write_margin) and the array rows (bitline_split,
 retention, va_busy, pattern and every bench that places the array) simulate
 the extracted layout, the other blocks their schematics. Open items stand in
@@ -42,7 +42,7 @@ signoff/pending.
      - benches/va_busy.sp at codes 0 and 15 at every corner, held to 40 mV
        by the project row va_busy_drop; snm_read and write_margin print both
        levels; the pattern run
-     - {R1}
+     - va_busy_drop met at every corner: 29.0 to 36.5 mV (ff_hot, code 15), limit 40 mV; read SNM 181.9 mV and write margin mean - 3 sigma 479.6 mV at the worse Va; pattern 0 errors at every corner
    * - R2
      - snm_read through va_gen collapses the bitlines; write_margin's VROW
        sags
@@ -60,7 +60,7 @@ signoff/pending.
      - the low bitline swept down from Va from the old state (transient
        ramp from .ic); the first flip is the margin
      - korva/flip.py fails a cell that never flips; tests test_flip.py
-     - tests pass; write_margin_3sigma {R3}
+     - tests pass; write_margin_3sigma met: 479.6 mV at tt (limit 50 mV)
    * - R4
      - Controls that need both clock edges from one flop; SAE into
        equalising bitlines; DOUT read a word late
@@ -70,14 +70,14 @@ signoff/pending.
      - tests/rtl/tb_korva_seq.sv (Icarus); benches/seq_phases.sp on
        transistors, project row seq_phase_errors at ff_hot, where the
        delay cells leave the least margin; the pattern run at every corner
-     - {R4}
+     - tb_korva_seq.sv passes; seq_phase_errors 0 of 53 checks at ff_hot (smallest pair margin 0.242 ns); pattern 0 errors and 0 wordline errors at every corner
    * - R5
      - Sequencer current over its guess; the macro near 250 uA
      - medium
      - budget from Liberty energies; <= 8 free-running flops; ADDR once an
        access, DIN only on writes
      - benches/supply.sp: idd_ua (row supply_current) and seq_idd_ua
-     - {R5}
+     - supply_current met, 234.7 uA at tt (limit 250); the sequencer draws 116.0 uA against its ~90 uA budget (pending, seq_current)
    * - R6
      - ADDR, WE and DIN flops unknown after reset
      - medium
@@ -97,14 +97,14 @@ signoff/pending.
        out_of_reach; doc/failures.md, entries 6 and 10)
      - benches/va_settle.sp prints Va - tap at both codes, every corner, at
        1.08 V
-     - {R7}
+     - missed, out of reach: 6.4 to 14.4 mV (fs_hot, code 15), limit 3 mV (pending, va_tap_error)
    * - R8
      - VREF through a few kOhm: Va low and moving with temperature
      - medium
      - VREF feeds only the string and a reference of under 1 uA; the tail
        is mirrored up from VDD; every bench drives VREF through 5 kOhm
      - supply prints vref_ua; va_settle and snm_read run at -40 and 105 C
-     - {R8}
+     - VREF draws 1.85 uA at tt; va_settle up and down, 301 to 518 ns, and snm_read met at -40 and 105 C corners
    * - R9
      - One access dips Va 30 mV at ff_hot on 15 pF; 18 pF does not fit over
        the periphery
@@ -112,7 +112,7 @@ signoff/pending.
      - C >= Q / (0.9 x 25 mV) at bcs; MIM tiles over the analog blocks, a
        strip of its own for the rest; macro <= 15,000 um2
      - va_busy prints dip_mv at every corner; the area estimate in README
-     - {R9}
+     - dip_mv 17.3 to 20.0 mV; the macro's estimated area is 18,791 um2 with the MIM side by side, over 15,000 (pending, macro_area)
    * - R10
      - snm_read_3sigma misjudged from the sigma of SNM: mean - 3 sigma 12 to
        28 mV
@@ -121,7 +121,7 @@ signoff/pending.
        lobe)
      - snm_read_3sigma: 50 fixed seeds at tt (CI); make mismatch at the
        four other corners (doc/mismatch.md)
-     - {R10}
+     - snm_read_3sigma met at tt, 209.3 mV (limit 40); doc/mismatch.md: 142.0 mV at worst (fs_hot), extracted cell
    * - R11
      - A whole signoff run over the time aim: seven 15 to 20 minute macro
        runs plus samples
@@ -129,7 +129,7 @@ signoff/pending.
      - settled starts (.ic), few saved nodes, DC-only samples, the KLU
        solver, one analysis a run; no run over 20 minutes
      - README's minutes-per-bench table, measured from the CI run
-     - {R11}
+     - missed: pattern at ss_cold 22.3 minutes (limit 20); the whole run 53 minutes, of which va_loop at sf_cold was cut at 30 (fixed since, doc/failures.md, entry 34); pending, run_minutes
    * - S1
      - Nothing shows that the read row really is on VDD: a miswired BOOST
        passes the checkerboard
@@ -139,14 +139,14 @@ signoff/pending.
        (write) during its wordline pulse
      - project row pattern_row_supply; tests test_pattern.py (row left on
        Va, late header, weak header, write row off Va)
-     - {S1}
+     - pattern_row_supply met at every corner: 0 accesses off (worst read-row sag 13.2 mV at ff_hot, 8.0 mV at tt)
    * - S2
      - The checkerboard can't see two addresses that share a row
      - medium
      - the pattern run saves the 16 wordlines; the checker counts an access
        where another wordline rises or the addressed one does not
      - project row pattern_wordlines; test two_rows
-     - {S2}
+     - pattern_wordlines met at every corner: 0
    * - S3
      - The 40 mV busy allowance is assumed by the margin rows but never
        enforced
@@ -154,7 +154,7 @@ signoff/pending.
      - project row va_busy_drop (40 mV at every corner); the Va buffer's
        input pair widened (doc/failures.md, entry 10)
      - va_busy_drop
-     - {S3}
+     - met: 29.0 to 36.5 mV, limit 40 mV
    * - S4
      - The retention figure can leave out the leakage that enters through
        the bitlines
@@ -164,7 +164,7 @@ signoff/pending.
        it; benches/retention_array.sp feeds VA from a bench source through
        one precharge cell a column and counts the same way
      - retention_leakage (signoff/korva.toml and signoff/array.toml)
-     - {S4}
+     - retention_leakage met: 0.692 uA at ff_hot (korva.toml), 0.653 uA at ff_hot (array.toml), limit 2 uA
    * - R12
      - signoff/bitcell.toml's DRC of the bitcell alone: every N+ area an
        LU.b error, every P+ in the n-well an LU.a error
@@ -174,7 +174,7 @@ signoff/pending.
        cells abut
      - drc of the bitcell alone and of the array (signoff/bitcell.toml,
        signoff/array.toml); layout/rules.py's LU.b figure (make rules)
-     - {R12}
+     - bitcell alone and array: DRC 0 errors, LVS match (SIGNOFF PASS on both); rules.py 0 violations on the three GDS
    * - R13
      - The planted layout fault "a tie strip left out" passes drc, lvs and
        the rule script: every N+ area stays within 9.6 to 19.2 um of a tie
@@ -182,7 +182,7 @@ signoff/pending.
      - a fault that fails by construction: the bitcell drawn without its
        substrate tie (tests/faults/bitcell_no_tie.patch)
      - signoff/bitcell.toml's [[fault]] bitcell_no_tie, fails drc
-     - {R13}
+     - caught: bitcell_no_tie fails drc (signoff/bitcell.toml's faults check passes)
    * - R14
      - model_snm_agreement reads about 0 mV whatever the model: with no
        mismatch the model and the bench compute one thing
@@ -211,4 +211,4 @@ signoff/pending.
        estimated wire loads removed from array/gen_array.py
      - bitline_split, retention, va_busy, va_loop, va_settle, va_startup,
        supply and pattern on the extracted array
-     - {R16}
+     - met: every bench that places the array simulates array16x16 extracted flat by Magic (each run's cells.spice); the figures above

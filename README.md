@@ -10,10 +10,12 @@ five-transistor OTA with a MIM reservoir. A SystemVerilog sequencer on
 sg13g2_stdcell runs each access in four phases of the 200 MHz clock (50 MHz
 accesses). Supply 1.08 to 1.32 V, -40 to 105 C.
 
-This is the first cut: the whole macro as transistors (leaf cells in xschem,
-levels above in SPICE, the sequencer synthesised and written out as the kit's
-cell netlists), working at the typical corner. Nothing is drawn yet; every
-figure below is from the schematic.
+The core is drawn: the bitcell, the row header and the 16 x 16 array
+(256 cells, 16 headers) are Magic Tcl scripts in layout/, and every bench
+that holds the cell or the array simulates their extracted netlists. The
+other blocks are simulated as schematics (leaf cells in xschem, levels above
+in SPICE, the sequencer synthesised and written out as the kit's cell
+netlists). Each process runs at its own trim code.
 
 ## Block diagram
 
@@ -32,7 +34,7 @@ figure below is from the schematic.
  | rowdec  spice/rowdec |        |                      | VA
  | 2 predec, 16 wldrv   |        |                      |
  +--+----------+--------+        |       +--------------+----------------+
-    |WL[15:0]  |BOOST[15:0]      |       | array16x16  array/array16x16  |
+    |WL[15:0]  |BOOST[15:0]      |       | array16x16 (drawn, layout/)   |
     |          +---------------------->  | rowhdr x16: VROW = VDD (read) |
     +--------------------------------->  |   or VA (idle, write)         |
                                  |       | bitcell x256 (6T)             |
@@ -49,110 +51,203 @@ korva_bank (spice/korva_bank.spice) is korva_seq and korva_core
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), measured
-by the CI run of `signoff run signoff/korva.toml` on 2026-12-25 on a clean
-clone (run folders build/signoff/korva/spec/BENCH/CORNER), unless a row
+Figures from the CI run of 2026-12-25 on a clean clone (`.ci/run`, its
+minutes below; run folders build/signoff/NAME/spec/BENCH/CORNER), unless a row
 names another run. Corners: tt, ss_cold, ff_hot, sf_cold, fs_hot (the
-specification's five); "worst" is the worst of all the corners the row names.
+specification's five, each at its process's trim code); "worst" is the worst
+of all the corners the row names. Netlist: **extracted** where the bench
+simulates the bitcell or array16x16 extracted by Magic from its layout (the
+run folder's cells.spice opens with "array16x16, extracted by Magic" or
+"bitcell, extracted by Magic"), the other blocks of the same bench as
+schematics; **schematic** where the bench holds no drawn cell. (signoff's
+spec/values.csv marks every row of signoff/korva.toml "schematic", since
+some of each bench's cells are schematics; see signoff/pending,
+values_netlist_label.)
 
-| row (bench) | limit | worst | where | range over the corners | status |
-|---|---|---|---|---|---|
-| pattern_tt (pattern): bits in error, whole macro with the sequencer as transistors | 0 | 0 of 256 | tt | - | met, schematic |
-| pattern (pattern): bits in error at every corner | 0 | 0 | all five | 0 | met, schematic |
-| pattern_bits (pattern): bits compared | >= 256 | 256 | all five | 256 | met, schematic |
-| pattern_low_supply, stretch (pattern at 0.96 V) | 0 | 0 | tt, 0.96 V | - | met, schematic |
-| pattern_wordlines (pattern, project row, S2): accesses with a wrong wordline | 0 | 0 | all five | 0 | met, schematic |
-| pattern_row_supply (pattern, project row, S1): accesses with the row supply off by > 20 mV | 0 | 0 | all five | 0 | met, schematic |
-| pattern_start (pattern, project row): cells not at the inverse pattern at the start | 0 | 0 | all five | 0 | met, schematic |
-| snm_read (snm_read): read SNM, the worse of idle Va and idle Va - 40 mV | >= 120 mV | 181.9 mV | fs_hot | 181.9 to 268.4 mV | met, schematic cell |
-| snm_read_3sigma (snm_read, 50 fixed seeds) | >= 40 mV | 208.6 mV | tt | - | met, schematic cell |
-| snm_read_3sigma_stretch | >= 60 mV | 208.6 mV | tt | - | met, schematic cell |
-| write_margin_3sigma (write_margin, 50 fixed seeds) | >= 50 mV | 484.8 mV | tt | - | met, schematic cell |
-| bitline_split (bitline_split, far word, -40 and 105 C) | >= 100 mV | 820.1 mV | fs_hot, -40 C | 820.1 to 949.8 mV | met, schematic |
-| retention_leakage (retention, VA current incl. the 32 bitlines, plus the array's VDD current) | <= 2 uA | 0.693 uA | ff_hot | 0.023 to 0.693 uA | met, schematic |
-| supply_current (supply): VDD and VREF, read/write at 50 MHz | <= 250 uA | 231.0 uA | tt | - | met, schematic |
-| sequencer alone (supply, seq_idd_ua; R5) | ~90 uA budget | 116.0 uA | tt | - | over budget, pending |
-| core alone / VREF (supply, core_idd_ua / vref_ua) | - | 113.2 uA / 1.84 uA | tt | - | printed |
-| va_phase_margin (va_loop, codes 0 and 15) | >= 55 deg | 77.8 deg | ff_hot | 77.8 to 80.9 deg | met, schematic |
-| va_settle_up (va_settle) | <= 1000 ns | 466 ns | fs_hot | 301 to 466 ns | met, schematic |
-| va_settle_down (va_settle) | <= 1000 ns | 517 ns | fs_hot | 368 to 517 ns | met, schematic |
-| va_startup (va_startup) | <= 10 us | 2.29 us | ss_cold | 1.45 to 2.29 us | met, schematic |
-| va_busy_drop (va_busy, project row, R1/S3) | <= 40 mV | 37.1 mV | fs_hot, code 15 | 29.7 to 37.1 mV | met, schematic |
-| reservoir sawtooth (va_busy, dip_mv; R9) | - | 19.4 mV | ff_hot, code 15 | 17.4 to 19.4 mV | printed |
-| va_tap_error (va_settle at 1.08 V, project row, R7) | <= 3 mV | 14.4 mV | fs_hot, code 15 | 6.5 to 14.4 mV | missed, pending |
-| model_snm_agreement, production_trim, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | not built yet, pending |
+| row (bench) | limit | worst | where | range over the corners | netlist | status |
+|---|---|---|---|---|---|---|
+| pattern_tt (pattern): bits in error, whole macro with the sequencer as transistors | 0 | 0 of 256 | tt | - | extracted array | met |
+| pattern (pattern): bits in error at every corner | 0 | 0 | all five | 0 | extracted array | met |
+| pattern_bits (pattern): bits compared | >= 256 | 256 | all five | 256 | extracted array | met |
+| pattern_low_supply, stretch (pattern at 0.96 V) | 0 | 0 | tt, 0.96 V | - | extracted array | met |
+| pattern_wordlines (pattern, project row, S2): accesses with a wrong wordline | 0 | 0 | all five | 0 | extracted array | met |
+| pattern_row_supply (pattern, project row, S1): accesses with the row supply off by > 20 mV | 0 | 0 (worst read sag 13.2 mV, ff_hot; 8.0 mV at tt) | all five | 0 | extracted array | met |
+| pattern_start (pattern, project row): cells not at the inverse pattern at the start | 0 | 0 | all five | 0 | extracted array | met |
+| snm_read (snm_read): read SNM, the worse of idle Va and idle Va - 40 mV | >= 120 mV | 181.9 mV | fs_hot | 181.9 to 268.4 mV | extracted cell | met |
+| snm_read (signoff/bitcell.toml, the cell alone) | >= 120 mV | 181.9 mV | fs_hot | 181.9 to 268.4 mV | extracted cell | met |
+| snm_read_3sigma (snm_read, 50 fixed seeds, mean - 3 sigma) | >= 40 mV | 209.3 mV | tt | - | extracted cell | met |
+| snm_read_3sigma_stretch | >= 60 mV | 209.3 mV | tt | - | extracted cell | met |
+| write_margin_3sigma (write_margin, 50 fixed seeds, mean - 3 sigma) | >= 50 mV | 479.6 mV | tt | - | extracted cell | met |
+| bitline_split (bitline_split, far word, -40 and 105 C) | >= 100 mV | 617.7 mV | sf_cold, -40 C | 617.7 to 922.9 mV | extracted array | met |
+| retention_leakage (retention, VA current incl. the 32 bitlines, plus the array's VDD current) | <= 2 uA | 0.692 uA | ff_hot | 0.020 to 0.692 uA | extracted array | met |
+| retention_leakage (signoff/array.toml, the array alone, VA and bitlines from a bench source) | <= 2 uA | 0.653 uA | ff_hot | 0.0001 to 0.653 uA | extracted array | met |
+| supply_current (supply): VDD and VREF, read/write at 50 MHz | <= 250 uA | 234.7 uA | tt | - | extracted array | met |
+| sequencer alone (supply, seq_idd_ua; R5) | ~90 uA budget | 116.0 uA | tt | - | schematic (kit cells) | over budget, pending |
+| core alone / VREF (supply, core_idd_ua / vref_ua) | - | 116.8 uA / 1.85 uA | tt | - | extracted array | printed |
+| va_phase_margin (va_loop, codes 0 and 15) | >= 55 deg | 77.8 deg | ff_hot | 77.8 to 80.9 deg | extracted array (load) | met |
+| va_loop_op_cells / op_va / op_tail (va_loop, project rows): cells off the checkerboard, Va and tail shift against a 15 us transient | 0 / 0.5 mV / 1 % | 0 / 0.26 mV / 0.009 % | fs_hot / ff_hot | 0; 0.0001 to 0.26 mV; 0.00007 to 0.009 % | extracted array (load) | met |
+| va_settle_up (va_settle) | <= 1000 ns | 466 ns | fs_hot | 301 to 466 ns | extracted array (load) | met |
+| va_settle_down (va_settle) | <= 1000 ns | 518 ns | fs_hot | 368 to 518 ns | extracted array (load) | met |
+| va_startup (va_startup) | <= 10 us | 2.27 us | ss_cold | 1.45 to 2.27 us | extracted array (load) | met |
+| va_busy_drop (va_busy, project row, R1/S3) | <= 40 mV | 36.5 mV | ff_hot, code 15 | 29.0 to 36.5 mV | extracted array | met |
+| reservoir sawtooth (va_busy, dip_mv; R9) | - | 20.0 mV | ff_hot, code 15 | 17.3 to 20.0 mV | extracted array | printed |
+| va_tap_error (va_settle at 1.08 V, project row, R7) | <= 3 mV | 14.4 mV | fs_hot, code 15 | 6.4 to 14.4 mV | extracted array (load) | missed, out of reach, pending |
+| seq_phase_errors (seq_phases, project row, R4) | 0 | 0 of 53 checks (smallest pair margin 0.242 ns) | ff_hot | - | schematic | met |
+| model_snm_agreement, production_trim, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | | not built yet, pending |
+
+Drawn cells (signoff/bitcell.toml, signoff/array.toml, same CI run): DRC 0
+errors (the kit's KLayout deck) and LVS match for bitcell, rowhdr and
+array16x16; both verdicts SIGNOFF PASS. layout/rules.py (in `make test`):
+0 violations of LU.b and the wide-metal spacing rules on the three GDS.
 
 Planted faults (signoff's faults check, same run): access_two_fingers is
-caught (snm_read goes from pass to fail); access_wide is not (read SNM stays
-at 147 mV at fs_hot, see docs/failures.md, entry 5), and stands in
-signoff/pending. The run's verdict: SIGNOFF OPEN (all that failed is on the
-pending list), not signed off.
+caught (snm_read goes from pass to fail: 44.5 mV at ff_hot); bitcell_no_tie
+(the bitcell drawn without its substrate tie, signoff/bitcell.toml) is caught
+by drc; access_wide is not (read SNM stays at 147 mV at fs_hot, see
+doc/failures.md, entry 5), and stands in signoff/pending. The verdict of
+signoff/korva.toml: SIGNOFF OPEN (all that failed is on the pending list),
+not signed off.
+
+## Area
+
+Drawn cells, from signoff's area figure (the cell's extent, n-well overhang
+included) in the CI run, and the macro's estimate from `make area`
+(layout/area.py: the drawn array's bounding box, plus the gate area W x L of
+every MOS device, the rppd resistors' area and the MIM area of the blocks not
+yet drawn, and the sequencer's cells at their Liberty area):
+
+| cell or block | area (um2) | source |
+|---|---|---|
+| bitcell | 9.86 (extent 3.09 x 3.19 um; pitch 2.61 x 2.92 um = 7.62 um2) | signoff's bitcell.area_um2, extracted layout |
+| rowhdr | 34.26 (pitch 10.43 x 2.92 um) | signoff's rowhdr.area_um2, extracted layout |
+| array16x16 (256 cells, 16 headers) | 2,481.8 | signoff's array16x16.area_um2, extracted layout |
+| other blocks: MOS gate area (W x L) | 2,697.9 | make area, schematics |
+| other blocks: rppd resistors | 2,231.0 | make area, schematics |
+| va_res: MIM reservoir | 9,604.0 | make area, schematic |
+| korva_seq: sequencer cells | 1,776.3 | make area, Liberty areas of the synthesised cells |
+| macro estimate, side by side | 18,791 | make area (9,187 without the MIM) |
+| plan (R9) | 15,000 | architecture, Budgets |
+
+The plan's 15,000 um2 (R9) is missed while the MIM reservoir is counted
+beside the other blocks; the plan stacks it over the analog blocks. It stands
+in signoff/pending (macro_area).
+
+![array16x16, drawn](doc/array16x16.png)
+
+doc/array16x16.png: the drawn array (`make layout-png`, from
+build/layout/array16x16.gds).
+
+## Trim
+
+trim/codes.spice holds a code for each process, picked by `make trim-sweep`
+(trim/sweep.py) from a transistor sweep of snm_read and write_margin over the
+16 codes at 1.08 V and 27 C on the extracted bitcell: the middle of the window
+of codes that pass both (read SNM >= 120 mV, write margin >= 50 mV without
+mismatch) at idle Va and at Va - 40 mV. Every code passes at every process,
+so each process takes code 7 (Va about 0.81 V at tt):
+
+| process | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| code (window) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) |
+
+The corners' rows run at their process's code, held across supply and
+temperature. The production procedure (model search and transistor
+confirmation per die) is not built yet (signoff/pending).
+
+## Mismatch and crossings (outside CI)
+
+`make mismatch` runs 50 fixed-seed samples of snm_read and write_margin at
+each of the five corners on the extracted cell; doc/mismatch.md holds the
+table (mean, sigma, mean - 3 sigma) with the commands that made it.
+The committed table predates the write_margin deck's reltol 1e-4 (doc/failures.md, entry 30): there, sample 14 of sf_cold stopped and the
+figure stands as not measured; every other corner meets both rows with the
+extracted cell (read SNM mean - 3 sigma 142.0 mV at fs_hot at worst, write
+margin 450.6 mV at ss_cold at worst). A rerun of `make mismatch` is open in
+signoff/pending (mismatch_rerun).
+
+`make crossings` runs each block's shortest bench once at the crossings the
+ranges allow (ss -40 C at 1.08 and 1.32 V, ff 105 C at 1.08 V, ss against
+res and cap bcs, ff against wcs; corners/crossings.toml); doc/crossings.md
+holds the table with the commands that made it.
+The committed table predates the fixes of doc/failures.md entries 31 and 34
+and the 2.5 um row header: there, va_startup stopped at ss_cold,
+ss_cold_hv and ss_rc_bcs, va_loop's operating point left 128 cells off the
+checkerboard at ss_cold_hv and gave no figure at ff_rc_wcs, and va_tap_error
+missed its 3 mV at every crossing; the other blocks worked and met their
+rows. A rerun of `make crossings` is open in signoff/pending
+(crossings_rerun).
 
 ## Set-up and the two commands
 
 The project needs these tools on PATH: `signoff` (the sign-off command; its
 last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice,
-xschem, Yosys, Icarus Verilog, GNU make, python3; and the IHP SG13G2 kit under
-$PDK_ROOT (default /opt/pdk). On a fresh machine each command below builds
-what it needs from source (and installs the Python packages pytest and numpy
-if they are missing):
+xschem, Magic, Yosys, Icarus Verilog, GNU make, patch, python3; and the IHP
+SG13G2 kit under $PDK_ROOT (default /opt/pdk). On a fresh machine each command
+below builds what it needs from source (netlists, the sequencer, the layouts
+and the starting states in build/), and installs the Python packages pytest,
+numpy and klayout if they are missing:
 
     make pattern    # the main job: the checkerboard on the whole macro at tt
-    make test       # builds everything, then passes the tests
+    make test       # builds everything, runs the rule script, then passes the tests
 
 `.ci/run` runs `make test`, prints signoff/pending, then `signoff run` on each
-configuration in signoff/ (today one: signoff/korva.toml, kind models,
-including the specification's locked limits, signoff/korva.limits.toml).
-`signoff sim signoff/korva.toml BENCH --corner tt` runs one bench while
-designing.
+configuration in signoff/: signoff/array.toml and signoff/bitcell.toml (kind
+analog: DRC, LVS and the locked rows of the drawn array and bitcell) and
+signoff/korva.toml (kind models: the whole macro, the specification's locked
+limits in signoff/korva.limits.toml). `signoff sim signoff/korva.toml BENCH
+--corner tt` runs one bench while designing. Outside CI: `make trim-sweep`,
+`make mismatch`, `make crossings`, `make area`, `make rules`, `make
+layout-png`.
 
 ## Minutes per bench
 
-Measured in the same CI run: the wall time of each ngspice run (from its
-run.log's creation to its last write), with eight runs sharing the
-machine's eight cores, so each is slower than alone (the pattern run at tt
-took 17.4 minutes in a `signoff sim` with fewer runs beside it). The whole CI run
-took 29.8 minutes (signoff's spec check 1764 s); a second CI run of the
-same sources, the same day, took 30.8 minutes (1824 s; pattern at ss_cold
-20.3 minutes) with the same figures. The specification aims at 30.
+Measured in the CI run of 2026-12-25 that preceded the va_loop fix (53
+minutes in all, of which va_loop at sf_cold ran into its 30-minute limit,
+doc/failures.md, entry 34): the wall time of each ngspice run (from its
+deck's creation to its log's last write), with eight runs sharing the
+machine's eight cores.
 
 | bench | runs | minutes per run | longest |
 |---|---|---|---|
-| pattern | 6 (five corners, tt at 0.96 V) | 18.7 to 21.2 | ss_cold, 21.2 |
-| va_busy | 5 | 6.2 to 6.8 | tt, 6.8 |
-| supply | 1 | 6.5 | tt, 6.5 |
-| va_loop | 5 | 1.9 to 2.1 | fs_hot, 2.1 |
-| va_settle | 10 (five corners, each also at 1.08 V) | 1.5 to 1.8 | ff_hot and sf_cold at 1.08 V, 1.8 |
-| va_startup | 5 | 1.3 to 1.4 | tt and sf_cold, 1.4 |
-| bitline_split | 10 (five corners, -40 and 105 C) | 0.7 to 1.1 | fs_hot at -40 C, 1.1 |
-| retention | 5 | 0.5 to 0.7 | sf_cold, 0.7 |
-| write_margin | 50 samples at tt | 0.2 to 0.4 | - |
+| pattern | 6 (five corners, tt at 0.96 V) | 19.8 to 22.3 | ss_cold, 22.3 |
+| va_busy | 5 | 7.6 to 8.6 | tt, 8.6 |
+| seq_phases | 1 (ff_hot) | 8.1 | - |
+| supply | 1 | 7.2 | tt |
+| va_loop | 5 | 7.1 to 8 (sf_cold cut at 30) | - |
+| va_startup | 5 | 1.6 to 5.9 | ss_cold, 5.9 |
+| bitline_split | 10 (five corners, -40 and 105 C) | 1.5 to 2.0 | ss_cold at -40 C, 2.0 |
+| va_settle | 10 (five corners, each also at 1.08 V) | 1.5 to 2.0 | tt, 2.0 |
+| retention | 5 | 0.6 to 1.0 | sf_cold, 1.0 |
+| write_margin | 50 samples at tt | 0.3 to 0.4 | - |
 | snm_read | 5 corners and 50 samples at tt | 0.1 to 0.2 | - |
 
-The pattern run at ss_cold, 21.2 minutes, is over the 20 minutes that one
-run may take (R11); it stands in signoff/pending (run_minutes).
+The pattern runs dominate; the one at ss_cold, 22.3 minutes, is over the
+20 minutes that one run may take (R11), and stands in signoff/pending
+(run_minutes).
 
 ## Where things are
 
 | path | what |
 |---|---|
 | xschem/ | leaf cells: bitcell, rowhdr, precharge, senseamp, wrdrv, predec, wldrv, va_string, va_ota, va_res |
-| array/ | gen_array.py and the array16x16.spice that it types out |
+| layout/ | Magic Tcl scripts (bitcell, rowhdr, array16x16, draw.tcl), rules.py (LU.b and wide-metal spacing), area.py, plot_array.py |
+| array/ | gen_array.py and the array16x16.spice that it types out (the array's schematic for LVS) |
 | spice/ | column, rowdec, va_gen, korva_core, korva_bank |
 | rtl/, synth/, mk/seq.mk | the sequencer, its Yosys script and its netlister |
-| trim/codes.spice | the trim code for each process, with the sweep that picked it |
-| benches/ | the signoff benches (plain ngspice decks) and their starting states |
+| trim/ | codes.spice (a code for each process, generated, with its sweeps), sweep.py, mismatch.py, crossings.py |
+| corners/ | crossings.toml, the crossing corners (outside CI) |
+| benches/ | the signoff benches (plain ngspice decks); gen_cell_ic.py writes their starting states into build/ic |
 | korva/ | measurement code: SNM extractor, flip finder, settling finder, pattern checker |
-| tests/ | pytest tests; tests/cases/ holds their inputs; tests/faults/ the planted faults |
-| signoff/ | korva.toml, the locked limits, and pending (every open item) |
-| docs/ | review.md (design-review findings and what covers them), failures.md |
+| tests/ | pytest tests; tests/cases/ holds their inputs; tests/faults/ the planted faults; tests/rtl/ the sequencer's Icarus bench |
+| signoff/ | korva.toml, bitcell.toml, array.toml, the locked limits, and pending (every open item) |
+| doc/ | design_review.rst (design-review findings, what covers each, results), failures.md, mismatch.md, crossings.md, attempts/ (recorded attempts of an unmet row), array16x16.png |
 
 ## Open items
 
 Everything not yet met or not yet built is in signoff/pending, which CI
-prints. In short: the layout (bitcell, rowhdr, array) and its extracted
-figures, the Python model, the production trim procedure, the logic bench,
-reset test and OpenROAD flow, the datasheet; and, with their best figures,
-Va - tap at 1.08 V (R7), the planted fault access_wide, the sequencer's
-current against its budget, the Va buffer's area and the longest run's
-minutes.
+prints. In short: the Python model, the production trim procedure, the logic
+bench, reset test and OpenROAD flow, their planted faults, and the datasheet;
+and, with their best figures, Va - tap at 1.08 V (R7), the planted fault
+access_wide, the macro's estimated area, the sequencer's current against its
+budget, the Va buffer's area, the longest run's minutes, and a find of the
+rule script about the kit's DRC deck.

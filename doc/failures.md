@@ -233,3 +233,24 @@ line says otherwise.
     and 13.2 mV at ff_hot, no access over (`signoff sim signoff/korva.toml
     pattern --corner tt,ff_hot`, extracted array); the array's retention
     current at ff_hot stays 0.653 uA (signoff/array.toml).
+34. **va_loop's transient operating point stalled at sf_cold.** In the CI
+    run, ngspice's transient operating point at sf_cold ran 14 minutes and
+    stopped with 'Timestep too small; trouble with node "cells_off"', and
+    the run was cut at its 30 minutes. The check had been tried at tt and
+    at the crossing ss_cold_hv only. Two causes: the count of cells off the
+    checkerboard was a behavioural source in the circuit (256 comparisons
+    of q against 0.3 V) whose output jumps by 1 V as a node crosses 0.3 V;
+    and the transient operating point starts with UIC, every node but the
+    .ic ones at 0 V and the supplies stepped on at once, a hard start at
+    -40 C. Without the source it still ran over 20 minutes. Tried: Newton's
+    method from .nodeset values of the same states, gmin and source
+    stepping off, converges at ss_cold and sf_cold (20 s in a one-off run)
+    and fails at tt, ff_hot and fs_hot; the transient operating point with
+    the supplies ramped over 1 us finished at sf_cold in 40 s, but the
+    ramp, starting the cells at 0 V supply, flipped about half of them (128
+    cells off at ff_hot and fs_hot). Fix: `optran 1 0 0 10n 5u 0`, Newton's
+    method from the .nodeset states first and the transient operating
+    point (no ramp) where it fails; should that leave a cell off the
+    checkerboard, the deck takes the transient alone and prints opmode 2.
+    The count is taken in the deck's .control section from the 256 q nodes
+    that build/ic/retention_op_ic.spice saves.
