@@ -15,7 +15,7 @@ Severity: **high**, a wrong figure or a macro that fails at a corner;
 
 Results name their run. Unless a row says otherwise, "CI run" is the run of
 ``signoff run`` on signoff/korva.toml, signoff/bitcell.toml and
-signoff/array.toml of 2026-12-25 on a clean clone (53 minutes); the
+signoff/array.toml of 2026-12-25 on a clean clone (74 minutes, other simulations sharing the machine); the
 cell rows (snm_read, write_margin) and the array rows (bitline_split,
 retention, va_busy, pattern and every bench that places the array) simulate
 the extracted layout, the other blocks their schematics. Open items stand in
@@ -129,7 +129,7 @@ signoff/pending.
      - settled starts (.ic), few saved nodes, DC-only samples, the KLU
        solver, one analysis a run; no run over 20 minutes
      - README's minutes-per-bench table, measured from the CI run
-     - missed: pattern at ss_cold 22.3 minutes (limit 20); the whole run 53 minutes, of which va_loop at sf_cold was cut at 30 (fixed since, doc/failures.md, entry 34); pending, run_minutes
+     - missed: pattern at ss_cold 36.6 minutes with other simulations sharing the machine, 22.3 in the run before it that had the machine to itself (limit 20); the whole run 74 and 53 minutes (aim 30); pending, run_minutes
    * - S1
      - Nothing shows that the read row really is on VDD: a miswired BOOST
        passes the checkerboard

@@ -51,8 +51,8 @@ korva_bank (spice/korva_bank.spice) is korva_seq and korva_core
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone (`.ci/run`, its
-minutes below; run folders build/signoff/NAME/spec/BENCH/CORNER), unless a row
+Figures from the CI run of 2026-12-25 on a clean clone (`.ci/run`, 74
+minutes, see below; run folders build/signoff/NAME/spec/BENCH/CORNER), unless a row
 names another run. Corners: tt, ss_cold, ff_hot, sf_cold, fs_hot (the
 specification's five, each at its process's trim code); "worst" is the worst
 of all the corners the row names. Netlist: **extracted** where the bench
@@ -201,29 +201,35 @@ layout-png`.
 
 ## Minutes per bench
 
-Measured in the CI run of 2026-12-25 that preceded the va_loop fix (53
-minutes in all, of which va_loop at sf_cold ran into its 30-minute limit,
-doc/failures.md, entry 34): the wall time of each ngspice run (from its
-deck's creation to its log's last write), with eight runs sharing the
-machine's eight cores.
+Measured in the CI run of 2026-12-25 whose figures fill the results table:
+74 minutes in all (signoff's spec check of signoff/korva.toml 4336 s), the
+wall time of each ngspice run (from its deck's creation to its log's last
+write). Other simulations, outside the CI run and at the lowest priority
+for most of it, shared the machine's eight cores with it (load about 11), so
+each run is slower than it would be with the machine to itself; the CI run
+before it, on the same figures but with va_loop's former operating point,
+took 53 minutes with the machine to itself, its pattern runs 19.8 to 22.3
+minutes.
 
 | bench | runs | minutes per run | longest |
 |---|---|---|---|
-| pattern | 6 (five corners, tt at 0.96 V) | 19.8 to 22.3 | ss_cold, 22.3 |
-| va_busy | 5 | 7.6 to 8.6 | tt, 8.6 |
-| seq_phases | 1 (ff_hot) | 8.1 | - |
-| supply | 1 | 7.2 | tt |
-| va_loop | 5 | 7.1 to 8 (sf_cold cut at 30) | - |
-| va_startup | 5 | 1.6 to 5.9 | ss_cold, 5.9 |
-| bitline_split | 10 (five corners, -40 and 105 C) | 1.5 to 2.0 | ss_cold at -40 C, 2.0 |
-| va_settle | 10 (five corners, each also at 1.08 V) | 1.5 to 2.0 | tt, 2.0 |
-| retention | 5 | 0.6 to 1.0 | sf_cold, 1.0 |
-| write_margin | 50 samples at tt | 0.3 to 0.4 | - |
-| snm_read | 5 corners and 50 samples at tt | 0.1 to 0.2 | - |
+| pattern | 6 (five corners, tt at 0.96 V) | 32.0 to 36.6 | ss_cold, 36.6 |
+| va_loop | 5 | 11.0 to 23.6 | tt, 23.6 |
+| va_busy | 5 | 13.9 to 17.1 | tt, 17.1 |
+| supply | 1 | 14.7 | tt |
+| va_startup | 5 | 3.4 to 13.1 | ss_cold, 13.1 |
+| seq_phases | 1 (ff_hot) | 10.1 | - |
+| va_settle | 10 (five corners, each also at 1.08 V) | 2.6 to 3.9 | fs_hot, 3.9 |
+| bitline_split | 10 (five corners, -40 and 105 C) | 1.9 to 3.4 | fs_hot at -40 C, 3.4 |
+| retention | 5 | 1.1 to 2.0 | sf_cold, 2.0 |
+| write_margin | 50 samples at tt | 0.4 to 0.7 | - |
+| snm_read | 5 corners and 50 samples at tt | 0.2 to 0.5 | - |
 
-The pattern runs dominate; the one at ss_cold, 22.3 minutes, is over the
-20 minutes that one run may take (R11), and stands in signoff/pending
-(run_minutes).
+The six pattern runs dominate: the whole macro with the sequencer as
+transistors, 14,000 equations, for 32 accesses. The pattern run at ss_cold
+is over the 20 minutes that one run may take (R11) in both CI runs (22.3
+minutes alone, 36.6 shared), and the whole run is over the 30 minutes aimed
+at; both stand in signoff/pending (run_minutes).
 
 ## Where things are
 
