@@ -159,23 +159,31 @@ confirmation per die) is not built yet (signoff/pending).
 `make mismatch` runs 50 fixed-seed samples of snm_read and write_margin at
 each of the five corners on the extracted cell; doc/mismatch.md holds the
 table (mean, sigma, mean - 3 sigma) with the commands that made it.
-The committed table predates the write_margin deck's reltol 1e-4 (doc/failures.md, entry 30): there, sample 14 of sf_cold stopped and the
-figure stands as not measured; every other corner meets both rows with the
-extracted cell (read SNM mean - 3 sigma 142.0 mV at fs_hot at worst, write
-margin 450.6 mV at ss_cold at worst). A rerun of `make mismatch` is open in
-signoff/pending (mismatch_rerun).
+All rows met at every corner on the extracted cell (runs of 2026-12-25,
+read SNM and write margin each the worse of idle Va and Va - 40 mV):
+
+| corner | read SNM mean / sigma / mean - 3 sigma (mV) | write margin mean / sigma / mean - 3 sigma (mV) |
+|---|---|---|
+| tt | 239.2 / 9.97 / 209.3 | 628.6 / 49.68 / 479.6 |
+| ss_cold | 245.0 / 9.16 / 217.6 | 511.2 / 20.19 / 450.6 |
+| ff_hot | 196.0 / 10.64 / 164.1 | 709.5 / 39.35 / 591.5 |
+| sf_cold | 258.0 / 9.58 / 229.2 | 465.9 / 19.45 / 407.6 |
+| fs_hot | 171.5 / 9.82 / 142.0 | 585.3 / 40.96 / 462.4 |
+
+Limits: snm_read_3sigma >= 40 mV (stretch 60 mV), write_margin_3sigma >= 50
+mV; CI runs these rows at tt alone.
 
 `make crossings` runs each block's shortest bench once at the crossings the
 ranges allow (ss -40 C at 1.08 and 1.32 V, ff 105 C at 1.08 V, ss against
 res and cap bcs, ff against wcs; corners/crossings.toml); doc/crossings.md
 holds the table with the commands that made it.
-The committed table predates the fixes of doc/failures.md entries 31 and 34
-and the 2.5 um row header: there, va_startup stopped at ss_cold,
-ss_cold_hv and ss_rc_bcs, va_loop's operating point left 128 cells off the
-checkerboard at ss_cold_hv and gave no figure at ff_rc_wcs, and va_tap_error
-missed its 3 mV at every crossing; the other blocks worked and met their
-rows. A rerun of `make crossings` is open in signoff/pending
-(crossings_rerun).
+At every crossing (runs of 2026-12-25) every block works and meets its
+rows, except: va_loop gives no figure at ss -40 C 1.32 V and at ss with res
+and cap bcs (its operating point does not converge there; signoff/pending,
+crossing_va_loop), and va_tap_error misses its 3 mV at each crossing where
+it is judged (3.6 to 10.1 mV; R7, out of reach within the fixed topology).
+The table's last section, va_startup on the schematics alone, is a run made
+before the deck's abstol fix (doc/failures.md, entry 31).
 
 ## Set-up and the two commands
 
@@ -255,5 +263,6 @@ prints. In short: the Python model, the production trim procedure, the logic
 bench, reset test and OpenROAD flow, their planted faults, and the datasheet;
 and, with their best figures, Va - tap at 1.08 V (R7), the planted fault
 access_wide, the macro's estimated area, the sequencer's current against its
-budget, the Va buffer's area, the longest run's minutes, and a find of the
-rule script about the kit's DRC deck.
+budget, the Va buffer's area, the longest run's minutes, va_loop at two
+crossings, and two finds about signoff's values table and the kit's DRC
+deck.

@@ -254,3 +254,16 @@ line says otherwise.
     checkerboard, the deck takes the transient alone and prints opmode 2.
     The count is taken in the deck's .control section from the 256 q nodes
     that build/ic/retention_op_ic.spice saves.
+35. **va_loop's operating point failed at the crossing ss -40 C, 1.32 V.**
+    In `make crossings`, Newton's method from the .nodeset states did not
+    converge at ss_cold_hv, and ngspice's transient operating point that
+    followed it stopped with 'Timestep too small; trouble with node
+    "vref"'; the deck's own fallback (the transient alone) only follows an
+    operating point that lands off the checkerboard, not one that fails,
+    so the run gave no figure. In a one-off run of the same netlist the
+    transient operating point alone (optran 0 0 0 10n 5u 0) converged
+    there, with or without the .nodeset lines (Va 748.6 mV, the sampled
+    cells on the checkerboard). Not fixed yet: the deck is to take the
+    transient alone after a failed Newton attempt, and be rerun at the five
+    corners and the crossings; listed in signoff/pending
+    (crossing_va_loop).

@@ -9,7 +9,8 @@ own supply, temperature and trim code; each figure the worse of idle Va
 and Va - 40 mV. Sigma is the sample standard deviation (n - 1).
 Cell netlist, as signoff simulated it: the extracted bitcell at every corner
 (extracted by signoff from the layout listed in signoff/korva.toml; one
-netlist, SHA-256 d570fe73aaa3...). Runs of 2026-12-25, one command a corner:
+netlist, SHA-256 d570fe73aaa3...). Runs of 2026-12-25, 2026-12-26, one command
+a corner:
 
     signoff sim signoff/korva.toml snm_read write_margin --corner tt --samples 50 -j 3 --out build/mm/tt
     signoff sim signoff/korva.toml snm_read write_margin --corner ss_cold --samples 50 -j 3 --out build/mm/ss_cold
@@ -26,19 +27,12 @@ netlist, SHA-256 d570fe73aaa3...). Runs of 2026-12-25, one command a corner:
 | ff_hot | 7 | snm_mv (read SNM) | 50 | 196.0 | 10.64 | 164.1 | >= 40 (snm_read_3sigma) | met, extracted |
 | ff_hot | 7 | wm_mv (write margin) | 50 | 709.5 | 39.35 | 591.5 | >= 50 (write_margin_3sigma) | met, extracted |
 | sf_cold | 7 | snm_mv (read SNM) | 50 | 258.0 | 9.58 | 229.2 | >= 40 (snm_read_3sigma) | met, extracted |
-| sf_cold | | wm_mv (write margin) | | | | | >= 50 (write_margin_3sigma) | NOT MEASURED, extracted |
+| sf_cold | 7 | wm_mv (write margin) | 50 | 465.9 | 19.45 | 407.6 | >= 50 (write_margin_3sigma) | met, extracted |
 | fs_hot | 7 | snm_mv (read SNM) | 50 | 171.5 | 9.82 | 142.0 | >= 40 (snm_read_3sigma) | met, extracted |
-| fs_hot | 7 | wm_mv (write margin) | 50 | 585.3 | 40.94 | 462.4 | >= 50 (write_margin_3sigma) | met, extracted |
+| fs_hot | 7 | wm_mv (write margin) | 50 | 585.3 | 40.96 | 462.4 | >= 50 (write_margin_3sigma) | met, extracted |
 
 The limits are the specification's (snm_read_3sigma, write_margin_3sigma);
 CI runs these rows at the typical corner alone. Each mean - 3 sigma and
 mean + 3 sigma here agrees with signoff's own figures for the row within
 0.05 mV. The code is the one each run's deck took from
 trim/codes.spice for its process.
-
-## Not measured
-
-A figure with any sample missing is not measured: no statistic is taken
-over the samples that remain.
-
-- sf_cold, wm_mv: no build/mm/sf_cold/spec/write_margin/sf_cold_sample_14/post.log (signoff: 1 of 50 runs gave no value: at sf_cold sample 14, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.117e-06, timestep = 2.5e-21: trouble with node "qb", tran simulation(s) aborted and 1 more; see build/mm/sf_cold/spec/write_margin/sf_cold_sample_14/run.log)
