@@ -18,25 +18,29 @@
 *                        unity-gain frequency of that code
 *   itail_ua             the OTA's tail current (its only draw from VDD; the
 *                        trim inverters and the tree are static) at code 0
-* Each operating point is found by Newton's method from .nodeset values
-* (the cells' checkerboard, VA and the row supplies;
-* build/ic/retention_op_ic.spice, written for a bench that places the array
-* as xarr on the net va), gmin and source stepping off; where Newton's
-* method does not converge (at tt, ff_hot and fs_hot), by ngspice's transient
-* operating point that follows, a 5 us transient from the .ic states (optran
-* 1 0 0 10n 5u 0; the log then notes "Transient op started"). Newton's
-* method converged at ss_cold and sf_cold; the transient alone stalled at
-* sf_cold; gmin stepping lands the 256 symmetric cells on their metastable
-* point, and a supply ramp in the transient flips about half of them
-* (doc/failures.md, entries 21 and 34). Should that operating point leave
-* any cell off the checkerboard, the deck takes the transient operating
-* point alone (optran 0 0 0 10n 5u 0) and prints opmode 2 for that code,
-* else opmode 1; every analysis of a code takes the same path. The run shows that each operating point
-* is settled: at each code it prints the cells off the checkerboard there
-* (cells_off0, cells_off15, and cells_off, the larger; counted in the
-* control section from the cells' q nodes, which the .ic file saves), and
-* compares Va and the tail current with the end of a
-* 15 us transient from the same .ic states (op_va_shift_mv in mV and
+* Each operating point takes at most two attempts, the same at both codes:
+*   1  Newton's method alone from .nodeset values (the cells' checkerboard,
+*      VA and the row supplies; build/ic/retention_op_ic.spice, written for
+*      a bench that places the array as xarr on the net va), gmin stepping,
+*      source stepping and ngspice's transient operating point off
+*      (optran 1 0 0 0 5u 0: a zero step deselects the transient);
+*   2  the transient operating point alone, a 5 us transient from the .ic
+*      states (optran 0 0 0 10n 5u 0; the log notes "Transient op started").
+* An attempt fails when op finds no solution or leaves a cell off the
+* checkerboard; the deck counts the cells that read on it, so a missing
+* solution counts all 256 off. Gmin stepping lands the 256 symmetric cells on
+* their metastable point, and a supply ramp in the transient flips about half
+* of them (doc/failures.md, entries 21, 34 and 35). opmode0 and opmode15 print
+* the attempt that held (1 or 2); where both fail the deck prints cells_off
+* (256 where no operating point was made) and no phase margin, so the run
+* fails. Every later analysis of a code takes the path its operating point
+* took. The run shows that each operating point is settled: at each code it
+* prints the cells off the checkerboard (cells_off0, cells_off15, and
+* cells_off, the larger; counted in the control section from the cells' q
+* nodes, which the .ic file saves; a stored 1 under 0.3 V, a stored 0 above
+* it, the checkerboard storing (row + column) mod 2 as gen_cell_ic.py
+* writes it), and compares Va and the tail current with the end of a 15 us
+* transient from the same .ic states (op_va_shift_mv in mV and
 * op_itail_shift_pct in percent of the tail current, each the larger of the
 * two codes). Project rows hold all three. The DC path through vinj keeps the
 * loop closed for the operating point.
@@ -142,181 +146,121 @@ xlo15 lo15 dout15 vdd 0 sg13g2_inv_1
 .options sparse noinit
 
 .control
-* Plots: ac1 to ac4 (codes 0 and 15, voltage then current run), tran1 and
-* tran2; the operating points' figures are kept in variables, since the
-* number of op plots depends on the path taken. reset clears optran, so
-* each analysis sets it again to the path its code took.
-* the operating point at code 0: Newton's method from the .nodeset
-* states (gmin and source stepping off) where it lands on the checkerboard,
-* else the transient operating point (opmode0 1 or 2); cells off the
-* checkerboard: a stored 1 under 0.3 V, a stored 0 above it
-optran 1 0 0 10n 5u 0
-op
-let cells_off_now = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set node = "xarr.q_{$r}_{$c}"
-    let vq = v($node)
-    let stored = ($r + $c) - 2*floor(($r + $c)/2)
-    let cells_off_now = cells_off_now + stored*(vq lt 0.3) + (1 - stored)*(vq gt 0.3)
+* Per code (0, then 15): the operating point, the cells off the
+* checkerboard, the voltage and current AC runs, and a 15 us transient
+* against the operating point. A code's figures are kept in variables, since
+* every analysis makes a new plot; reset clears optran, so each analysis
+* sets it again.
+set pm_worst = 1000
+set ugf_worst = 0
+set cells_worst = 0
+set shift_worst = 0
+set ishift_worst = 0
+foreach code 0 15
+  alterparam code = $code
+  alterparam isel = 0
+  set opmode = 0
+  foreach attempt 1 2
+    reset
+    if $attempt = 1
+      optran 1 0 0 0 5u 0
+    else
+      optran 0 0 0 10n 5u 0
+    end
+    op
+    let cells_on = 0
+    foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        set node = "xarr.q_{$r}_{$c}"
+        let vq = v($node)
+        let stored = ($r + $c) - 2*floor(($r + $c)/2)
+        let cells_on = cells_on + stored*(vq gt 0.3) + (1 - stored)*(vq lt 0.3)
+      end
+    end
+    let cells_off_now = 256 - cells_on
+    set cells = $&cells_off_now
+    echo va_loop: code $code attempt $attempt: $cells cells off the checkerboard
+    if $cells = 0
+      set opmode = $attempt
+      break
+    end
+  end
+  let cells_off{$code} = $cells
+  let opmode{$code} = $opmode
+  print cells_off{$code} opmode{$code}
+  if $cells > $cells_worst
+    set cells_worst = $cells
+  end
+  if $opmode = 0
+    echo va_loop: code $code: no operating point on the checkerboard; no phase margin
+    break
+  end
+  let va_op = 1000*v(va)
+  let itail_op = 1e6*i(vmva)
+  set va_op = $&va_op
+  set itail_op = $&itail_op
+  let va{$code}_mv = $va_op
+  let itail{$code}_ua = $itail_op
+  print va{$code}_mv itail{$code}_ua
+  * the voltage run, then the current run about the same operating point
+  ac dec 20 10 10g
+  let tv = -v(va)/v(inn)
+  set tvplot = $curplot
+  alterparam isel = 1
+  reset
+  if $opmode = 1
+    optran 1 0 0 0 5u 0
+  else
+    optran 0 0 0 10n 5u 0
+  end
+  ac dec 20 10 10g
+  let ti = i(vinj)/(1 - i(vinj))
+  let t = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tdb=0 fall=1
+  meas ac ph find tph at=ugf
+  meas ac a_db find tdb at=10
+  let pm{$code}_deg = 180 + ph
+  let ugf{$code}_mhz = ugf/1e6
+  let a{$code}_db = a_db
+  print a{$code}_db ugf{$code}_mhz pm{$code}_deg
+  let pm_now = 180 + ph
+  let ugf_now = ugf/1e6
+  if pm_now < $pm_worst
+    set pm_worst = $&pm_now
+    set ugf_worst = $&ugf_now
+  end
+  * the operating point against the end of a 15 us transient from the
+  * cells' .ic states: Va and the tail current over its last microsecond
+  alterparam isel = 0
+  reset
+  if $opmode = 1
+    optran 1 0 0 0 5u 0
+  else
+    optran 0 0 0 10n 5u 0
+  end
+  tran 10n 15u
+  meas tran va_long avg v(va) from=14u to=15u
+  meas tran it_long avg i(vmva) from=14u to=15u
+  let shift_now = abs($va_op - 1000*va_long)
+  let ishift_now = 100*abs($itail_op - 1e6*it_long)/$itail_op
+  if shift_now > $shift_worst
+    set shift_worst = $&shift_now
+  end
+  if ishift_now > $ishift_worst
+    set ishift_worst = $&ishift_now
   end
 end
-set opmode = 1
-if cells_off_now > 0
-  optran 0 0 0 10n 5u 0
-  op
-let cells_off_now = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set node = "xarr.q_{$r}_{$c}"
-    let vq = v($node)
-    let stored = ($r + $c) - 2*floor(($r + $c)/2)
-    let cells_off_now = cells_off_now + stored*(vq lt 0.3) + (1 - stored)*(vq gt 0.3)
-  end
-end
-  set opmode = 2
-end
-let itail_ua = 1e6*i(vmva)
-let va0_mv = 1000*v(va)
-set itail0 = $&itail_ua
-set va0 = $&va0_mv
-set cells0 = $&cells_off_now
-set opmode0 = $opmode
-let cells_off0 = cells_off_now
-let opmode0 = $opmode
-print itail_ua va0_mv cells_off0 opmode0
-ac dec 20 10 10g
-let tv = -v(va)/v(inn)
-alterparam isel = 1
-reset
-if $opmode = 1
-  optran 1 0 0 10n 5u 0
-else
-  optran 0 0 0 10n 5u 0
-end
-ac dec 20 10 10g
-let ti = i(vinj)/(1 - i(vinj))
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf0 when tdb=0 fall=1
-meas ac ph0 find tph at=ugf0
-meas ac a0_db find tdb at=10
-let pm0_deg = 180 + ph0
-let ugf0_mhz = ugf0/1e6
-print a0_db ugf0_mhz pm0_deg
-alterparam isel = 0
-alterparam code = 15
-reset
-* the operating point at code 15: Newton's method from the .nodeset
-* states (gmin and source stepping off) where it lands on the checkerboard,
-* else the transient operating point (opmode15 1 or 2); cells off the
-* checkerboard: a stored 1 under 0.3 V, a stored 0 above it
-optran 1 0 0 10n 5u 0
-op
-let cells_off_now = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set node = "xarr.q_{$r}_{$c}"
-    let vq = v($node)
-    let stored = ($r + $c) - 2*floor(($r + $c)/2)
-    let cells_off_now = cells_off_now + stored*(vq lt 0.3) + (1 - stored)*(vq gt 0.3)
-  end
-end
-set opmode = 1
-if cells_off_now > 0
-  optran 0 0 0 10n 5u 0
-  op
-let cells_off_now = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set node = "xarr.q_{$r}_{$c}"
-    let vq = v($node)
-    let stored = ($r + $c) - 2*floor(($r + $c)/2)
-    let cells_off_now = cells_off_now + stored*(vq lt 0.3) + (1 - stored)*(vq gt 0.3)
-  end
-end
-  set opmode = 2
-end
-let itail15_ua = 1e6*i(vmva)
-let va15_mv = 1000*v(va)
-set itail15 = $&itail15_ua
-set va15 = $&va15_mv
-set cells15 = $&cells_off_now
-set opmode15 = $opmode
-let cells_off15 = cells_off_now
-let opmode15 = $opmode
-print itail15_ua va15_mv cells_off15 opmode15
-ac dec 20 10 10g
-let tv = -v(va)/v(inn)
-alterparam isel = 1
-reset
-if $opmode = 1
-  optran 1 0 0 10n 5u 0
-else
-  optran 0 0 0 10n 5u 0
-end
-ac dec 20 10 10g
-let ti = i(vinj)/(1 - i(vinj))
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf15 when tdb=0 fall=1
-meas ac ph15 find tph at=ugf15
-let pm15_deg = 180 + ph15
-let ugf15_mhz = ugf15/1e6
-print ugf15_mhz pm15_deg
-let pm_deg = ac2.pm0_deg
-let ugf_mhz = ac2.ugf0_mhz
-if pm15_deg < ac2.pm0_deg
-  let pm_deg = pm15_deg
-  let ugf_mhz = ugf15_mhz
-end
-print pm_deg ugf_mhz
-* The operating points against the end of a 15 us transient from the
-* cells' .ic states, code 15 (tran1) then code 0 (tran2): Va and the tail
-* current over its last microsecond.
-alterparam isel = 0
-reset
-if $opmode = 1
-  optran 1 0 0 10n 5u 0
-else
-  optran 0 0 0 10n 5u 0
-end
-tran 10n 15u
-meas tran va15_long avg v(va) from=14u to=15u
-meas tran it15_long avg i(vmva) from=14u to=15u
-* a measure's result lasts only as long as its plot: keep the shifts
-let shift15_mv = abs($va15 - 1000*va15_long)
-let ishift15_pct = 100*abs($itail15 - 1e6*it15_long)/$itail15
-set shift15 = $&shift15_mv
-set ishift15 = $&ishift15_pct
-alterparam code = 0
-reset
-set opmode = $opmode0
-if $opmode = 1
-  optran 1 0 0 10n 5u 0
-else
-  optran 0 0 0 10n 5u 0
-end
-tran 10n 15u
-meas tran va0_long avg v(va) from=14u to=15u
-meas tran it0_long avg i(vmva) from=14u to=15u
-let shift0_mv = abs($va0 - 1000*va0_long)
-let op_va_shift_mv = shift0_mv
-if $shift15 > shift0_mv
-  let op_va_shift_mv = $shift15
-end
-let ishift0_pct = 100*abs($itail0 - 1e6*it0_long)/$itail0
-let op_itail_shift_pct = ishift0_pct
-if $ishift15 > ishift0_pct
-  let op_itail_shift_pct = $ishift15
-end
-print op_va_shift_mv op_itail_shift_pct
-let cells_off = $cells15
-if $cells0 > $cells15
-  let cells_off = $cells0
-end
+let cells_off = $cells_worst
 print cells_off
+* the loop's figures only where both codes gave them
+if $opmode > 0
+  let pm_deg = $pm_worst
+  let ugf_mhz = $ugf_worst
+  let op_va_shift_mv = $shift_worst
+  let op_itail_shift_pct = $ishift_worst
+  print pm_deg ugf_mhz op_va_shift_mv op_itail_shift_pct
+end
 .endc
 .end
