@@ -67,10 +67,12 @@ signoff/pending.
      - high
      - one flop and one edge type a control (rtl/korva_seq.sv); the pair
        list of the architecture; DOUT valid from mid-P4
-     - tests/rtl/tb_korva_seq.sv (Icarus); benches/seq_phases.sp on
+     - logic_bench (tests/rtl/tb_korva_seq.sv in Icarus: every pair at
+       every edge against a reference model); benches/seq_phases.sp on
        transistors, project row seq_phase_errors at ff_hot, where the
        delay cells leave the least margin; the pattern run at every corner
-     - tb_korva_seq.sv passes; seq_phase_errors 0 of 53 checks at ff_hot (smallest pair margin 0.242 ns); pattern 0 errors and 0 wordline errors at every corner
+     - logic_bench 0 failures of 59,621 checks (signoff sim run, not yet
+       in a CI run); seq_phase_errors 0 of 53 checks at ff_hot (smallest pair margin 0.242 ns); pattern 0 errors and 0 wordline errors at every corner
    * - R5
      - Sequencer current over its guess; the macro near 250 uA
      - medium
@@ -82,9 +84,11 @@ signoff/pending.
      - ADDR, WE and DIN flops unknown after reset
      - medium
      - every flop takes RST_N
-     - tests/test_seq_rtl.py (reset in mid-access); the signoff row
-       logic_reset is not built yet
-     - the test passes; logic_reset pending
+     - tests/test_seq_rtl.py (reset in mid-access); logic_reset
+       (tests/rtl/tb_korva_seq_reset.sv: any X or Z output after reset
+       counts), with two planted reset bugs in tests/test_logic.py
+     - tests pass; logic_reset 0 unknown outputs of 26 (signoff sim run,
+       not yet in a CI run)
    * - R7
      - TRIM = 15 at fs_hot, 1.08 V: the OTA's input device leaves
        saturation, Va sits tens of mV low, and va_settle passes on a wrong
@@ -191,16 +195,19 @@ signoff/pending.
        sample it predicts that die's read SNM from its device shifts
        (delvto, read in the same run)
      - model_snm_agreement (locked: 5 samples at each of the five corners)
-     - the model is not built yet (pending)
+     - met in signoff sim runs of the model bench, 5 samples at each
+       corner: at most 1.38 mV (ss_cold), limit 15 mV; not yet in a CI run
    * - R15
      - Production reads thresholds from one netlist and confirms on
        another: under one seed they are two dies
      - high
      - the die's shifts read from the confirmation's own netlist in the
        same run, devices matched to cells by their nets
-     - production_trim; a test that the shifts read back match the bench's
-       devices
-     - the production procedure is not built yet (pending)
+     - production_trim; tests/test_production.py (draws set by alter on
+       renamed devices, read back through the procedure's own print lines
+       and mapped by nets; missing or garbled devices fail)
+     - tests pass; production_trim met on three tt dies in a signoff sim
+       run (code 7, 0 bits in error); not yet in a CI run
    * - R16
      - bitline_split and va_busy on "the extracted array" see extracted
        cells on an unloaded wire: tie strips and cell-edge coupling are in

@@ -3,7 +3,8 @@
 #
 #   make trim-sweep  the 16-code sweep of snm_read and write_margin at 1.08 V
 #                    and 27 C for each process (build/trim/PROCESS), typed into
-#                    trim/codes.spice by trim/sweep.py
+#                    doc/trim_sweep.md by trim/sweep.py (trim/codes.spice comes
+#                    from make trim, mk/production.mk)
 #   make mismatch    50 fixed-seed samples of snm_read and write_margin at each
 #                    of the five corners (build/mm/CORNER), typed into
 #                    doc/mismatch.md by trim/mismatch.py

@@ -43,6 +43,11 @@ import sys
 import textwrap
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))       # the project's packages (korva)
+from korva.figures import read_post_log  # noqa: E402
+
 CONFIG = "signoff/korva.toml"
 OUT = Path("build/mm")
 DOC = Path("doc/mismatch.md")
@@ -78,27 +83,6 @@ def stats(values):
     return {"n": n, "mean": mean, "sigma": sigma, "mean_3sigma": mean - 3 * sigma}
 
 
-def read_figures(path):
-    """{name: value} from a post.log of 'name = number' lines; anything else fails."""
-    if not path.is_file():
-        raise MismatchError(f"no {path}")
-    figures = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise MismatchError(f"{path} line {number} is not 'name = number': {line[:80]}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MismatchError(f"{path} line {number}: {match.group(2)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MismatchError(f"{path} line {number}: {match.group(1)} is not finite")
-        figures[match.group(1)] = value
-    return figures
-
-
 def samples(folder, bench, corner, figure, count):
     """[figure of sample 1, ..., of sample count] from the run folders of one bench."""
     where = Path(folder) / "spec" / bench
@@ -117,7 +101,7 @@ def samples(folder, bench, corner, figure, count):
         raise MismatchError(f"{where}: runs of samples {' '.join(map(str, extra[:10]))}, beyond the {count} asked")
     values = []
     for seed in range(1, count + 1):
-        figures = read_figures(found[seed] / "post.log")
+        figures = read_post_log(found[seed] / "post.log", MismatchError)
         if figure not in figures:
             raise MismatchError(f"{found[seed]}/post.log has no {figure}")
         values.append(figures[figure])

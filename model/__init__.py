@@ -1,0 +1,1 @@
+"""korva-bank's Python model of the bitcell, its mismatch and the sense amplifier."""

@@ -1,0 +1,95 @@
+"""Tests of doc/datasheet.py's readers: known answers, a worst picked in both
+orders, and missing or garbled records, which must fail."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+
+def _values(tmp_path, name):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text((CASES / name).read_text())
+    return datasheet.read_values(tmp_path)
+
+
+def test_values_known(tmp_path):
+    rows = _values(tmp_path, "values_a.csv")
+    assert rows[1][:3] == ("snm_read", "fs_hot", 181.9)
+    assert rows[3][1] == "tt, 3sigma of 50 samples"
+
+
+def test_worst_corner_both_orders(tmp_path):
+    for name, worst in (("values_a.csv", "fs_hot"), ("values_b.csv", "tt")):
+        folder = tmp_path / name
+        folder.mkdir()
+        assert datasheet.worst_snm_corner(_values(folder, name)) == worst
+
+
+def test_worst_corner_ignores_samples():
+    rows = [("snm_read", "tt_sample_3", 10.0, "mV", ""), ("snm_read", "tt", 200.0, "mV", ""),
+            ("snm_read", "fs_hot", 150.0, "mV", "")]
+    assert datasheet.worst_snm_corner(rows) == "fs_hot"
+
+
+def test_missing_value_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst_snm_corner(_values(tmp_path, "values_missing.csv"))
+
+
+def test_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        _values(tmp_path, "values_garbled.csv")
+
+
+def test_no_values_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+def test_trim_tables_known():
+    tables = datasheet.trim_tables()
+    assert set(tables) == set(datasheet.PROCESSES)
+    code, points = tables["tt"]
+    assert len(points) == 16
+    assert points[0][0] == 0 and points[15][0] == 15
+    # Va rises with the code by about 10 mV a step
+    assert 8.0 < (points[15][1] - points[0][1]) / 15 < 11.0
+
+
+def test_trim_tables_short_fails():
+    with pytest.raises(datasheet.DatasheetError, match="tt has codes"):
+        datasheet.trim_tables(CASES / "trim_sweep_short.md")
+
+
+def test_trim_codes_known():
+    codes = datasheet.trim_codes(CASES / "codes_production.spice")
+    assert codes["ss"] == (8, (1, 15))
+    assert codes["fs"] == (9, (3, 15))
+    assert codes["ff"] == (6, (0, 13))
+
+
+def test_trim_codes_without_window_fails():
+    with pytest.raises(datasheet.DatasheetError, match="common window"):
+        datasheet.trim_codes(CASES / "codes_no_window.spice")
+
+
+def test_trim_codes_of_the_table():
+    assert set(datasheet.trim_codes()) == set(datasheet.PROCESSES)
+
+
+def test_model_curves_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_model_curves(tmp_path)
+
+
+def test_model_table_garbled_fails(tmp_path):
+    (tmp_path / "model_table.csv").write_text((CASES / "model_table_garbled.csv").read_text())
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_model_curves(tmp_path)

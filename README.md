@@ -15,7 +15,11 @@ The core is drawn: the bitcell, the row header and the 16 x 16 array
 that holds the cell or the array simulates their extracted netlists. The
 other blocks are simulated as schematics (leaf cells in xschem, levels above
 in SPICE, the sequencer synthesised and written out as the kit's cell
-netlists). Each process runs at its own trim code.
+netlists). Each process runs at its own trim code. A Python model
+(model/korva_model.py) predicts the margins and bit failures from block
+runs and is checked die by die against the transistors; a production
+procedure picks each die's code with it; the sequencer has its own logic
+bench, reset test and OpenROAD flow.
 
 ## Block diagram
 
@@ -93,7 +97,13 @@ values_netlist_label.)
 | reservoir sawtooth (va_busy, dip_mv; R9) | - | 20.0 mV | ff_hot, code 15 | 17.3 to 20.0 mV | extracted array | printed |
 | va_tap_error (va_settle at 1.08 V, project row, R7) | <= 3 mV | 14.4 mV | fs_hot, code 15 | 6.4 to 14.4 mV | extracted array (load) | missed, out of reach, pending |
 | seq_phase_errors (seq_phases, project row, R4) | 0 | 0 of 53 checks (smallest pair margin 0.242 ns) | ff_hot | - | schematic | met |
-| model_snm_agreement, production_trim, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | | | | | | not built yet, pending |
+| model_snm_agreement (model, 5 fixed seeds at each corner): the model's read SNM of a die, from its nominal curves and that die's device draws, against the transistors' snm_read of the same die in the same run | <= 15 mV | 1.38 mV | ss_cold | 0.27 (fs_hot) to 1.38 mV | model against extracted cell | met in `signoff sim CONFIG model --corner C --samples 5` at each corner (a copy of signoff/korva.toml with the same model stanza), 2026-12-25; not yet in a CI run |
+| model_sense_offset0 (model, project row): the sense amplifier's nominal offset | <= 3 mV | 0.031 mV | ff_hot | 0.006 to 0.031 mV | model (schematic senseamp) | met, same runs; 0.018 mV at tt in the run below |
+| production_trim (production, 3 dies at tt, 1.08 V, 27 C): bits in error at the chosen code | 0 | 0 (code 7 on each die, window 0 to 15) | tt | - | extracted array | met in `signoff sim signoff/korva.toml production --corner tt --samples 3`, 2026-12-25; not yet in a CI run |
+| logic_bench (logic_bench): failed checks of the sequencer against its reference model | 0 | 0 of 59,621 (27,254 pair checks) | - | - | RTL in Icarus | met in `signoff sim signoff/korva.toml logic_bench logic_reset logic_flow model --corner tt --samples 0`, 2026-12-25; not yet in a CI run |
+| logic_reset (logic_reset): outputs unknown after reset | 0 | 0 of 26 | - | - | RTL in Icarus | met, same run |
+| logic_route (logic_flow): violations after detailed routing | 0 | 0 | - | - | OpenROAD flow, 137 cells | met, same run |
+| logic_setup_slack / logic_hold_slack (logic_flow, slow and fast corners, 5% derate) | >= 0 ns | 0.029 / 0.048 ns | slow / fast | - | routed, extracted parasitics | met, same run |
 
 Drawn cells (signoff/bitcell.toml, signoff/array.toml, same CI run): DRC 0
 errors (the kit's KLayout deck) and LVS match for bitcell, rowhdr and
@@ -139,20 +149,29 @@ build/layout/array16x16.gds).
 
 ## Trim
 
-trim/codes.spice holds a code for each process, picked by `make trim-sweep`
-(trim/sweep.py) from a transistor sweep of snm_read and write_margin over the
-16 codes at 1.08 V and 27 C on the extracted bitcell: the middle of the window
-of codes that pass both (read SNM >= 120 mV, write margin >= 50 mV without
-mismatch) at idle Va and at Va - 40 mV. Every code passes at every process,
-so each process takes code 7 (Va about 0.81 V at tt):
+trim/codes.spice holds a code for each process, typed by `make trim`
+(trim/production.py) from the production procedure on three dies of each
+process (signoff's fixed-seed samples 1 to 3 of the corner that carries it,
+moved to 1.08 V and 27 C): per die, its device shifts read from the
+confirmation's own netlist, the model's window of codes where every cell
+reads and writes, the middle of that window, and one confirmation on
+transistors (the die's core writing and reading its three weakest rows; no
+bit in error on any of the 15 dies, runs of 2026-12-26). The process's code
+is the middle of the window that its three dies share:
 
 | process | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| code (window) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) |
+| code (common window of the three dies, model) | 7 (0 to 15) | 8 (1 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) |
+| sweep code (window, transistors without mismatch) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) |
 
+The second line is `make trim-sweep` (trim/sweep.py, doc/trim_sweep.md): a
+transistor sweep of snm_read and write_margin over the 16 codes at 1.08 V and
+27 C on the extracted bitcell, a code passing when read SNM >= 120 mV and the
+write margin >= 50 mV at idle Va and at Va - 40 mV. At ss the procedure's
+window starts at code 1: the model gives one cell of die 1 no write margin at
+code 0, where the transistors write it (signoff/pending, model_write_margin).
 The corners' rows run at their process's code, held across supply and
-temperature. The production procedure (model search and transistor
-confirmation per die) is not built yet (signoff/pending).
+temperature.
 
 ## Mismatch and crossings (outside CI)
 
@@ -189,7 +208,8 @@ before the deck's abstol fix (doc/failures.md, entry 31).
 
 The project needs these tools on PATH: `signoff` (the sign-off command; its
 last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice,
-xschem, Magic, Yosys, Icarus Verilog, GNU make, patch, python3; and the IHP
+xschem, Magic, KLayout, Yosys, Icarus Verilog, OpenROAD with the
+OpenROAD-flow-scripts at $FLOW_HOME, GNU make, patch, python3; and the IHP
 SG13G2 kit under $PDK_ROOT (default /opt/pdk). On a fresh machine each command
 below builds what it needs from source (netlists, the sequencer, the layouts
 and the starting states in build/), and installs the Python packages pytest,
@@ -205,7 +225,8 @@ signoff/korva.toml (kind models: the whole macro, the specification's locked
 limits in signoff/korva.limits.toml). `signoff sim signoff/korva.toml BENCH
 --corner tt` runs one bench while designing. Outside CI: `make trim-sweep`,
 `make mismatch`, `make crossings`, `make area`, `make rules`, `make
-layout-png`.
+layout-png`, `make model-table` (the model over code and supply), `make trim`
+(the production procedure for each process), `make flow`, `make datasheet`.
 
 ## Minutes per bench
 
@@ -248,10 +269,14 @@ at; both stand in signoff/pending (run_minutes).
 | array/ | gen_array.py and the array16x16.spice that it types out (the array's schematic for LVS) |
 | spice/ | column, rowdec, va_gen, korva_core, korva_bank |
 | rtl/, synth/, mk/seq.mk | the sequencer, its Yosys script and its netlister |
-| trim/ | codes.spice (a code for each process, generated, with its sweeps), sweep.py, mismatch.py, crossings.py |
+| trim/ | codes.spice (a code for each process, generated by production.py), production.py (the production procedure), sweep.py (doc/trim_sweep.md), mismatch.py, crossings.py |
 | corners/ | crossings.toml, the crossing corners (outside CI) |
 | benches/ | the signoff benches (plain ngspice decks); gen_cell_ic.py writes their starting states into build/ic |
 | korva/ | measurement code: SNM extractor, flip finder, settling finder, pattern checker |
+| model/ | the Python model (korva_model.py, its equations in its docstring), its calibration runs and its command bench; decks in benches/model/ |
+| trim/production.py, benches/production/ | the production trim: a die's draws read from its confirmation's netlist, the model's window, one transistor confirmation |
+| logic/, flow/ | the sequencer's Icarus benches (logic_bench, logic_reset) and its OpenROAD flow script (logic_flow) |
+| doc/datasheet.py | the datasheet's generator (make datasheet) |
 | tests/ | pytest tests; tests/cases/ holds their inputs; tests/faults/ the planted faults; tests/rtl/ the sequencer's Icarus bench |
 | signoff/ | korva.toml, bitcell.toml, array.toml, the locked limits, and pending (every open item) |
 | doc/ | design_review.rst (design-review findings, what covers each, results), failures.md, mismatch.md, crossings.md, attempts/ (recorded attempts of an unmet row), array16x16.png |
@@ -259,10 +284,10 @@ at; both stand in signoff/pending (run_minutes).
 ## Open items
 
 Everything not yet met or not yet built is in signoff/pending, which CI
-prints. In short: the Python model, the production trim procedure, the logic
-bench, reset test and OpenROAD flow, their planted faults, and the datasheet;
-and, with their best figures, Va - tap at 1.08 V (R7), the planted fault
-access_wide, the macro's estimated area, the sequencer's current against its
-budget, the Va buffer's area, the longest run's minutes, va_loop at two
-crossings, and two finds about signoff's values table and the kit's DRC
+prints. In short: the datasheet (its generator is in doc/datasheet.py); the
+model's write margin, and the trim table that the production procedure
+would pick from it; and, with their best figures, Va - tap at 1.08 V (R7),
+the planted fault access_wide, the macro's estimated area, the sense
+amplifier's offset and the sequencer's current against their budgets, the
+Va buffer's area, the runs' minutes, va_loop at two crossings, and two finds about signoff's values table and the kit's DRC
 deck.

@@ -254,16 +254,77 @@ line says otherwise.
     checkerboard, the deck takes the transient alone and prints opmode 2.
     The count is taken in the deck's .control section from the 256 q nodes
     that build/ic/retention_op_ic.spice saves.
+
 35. **va_loop's operating point failed at the crossing ss -40 C, 1.32 V.**
     In `make crossings`, Newton's method from the .nodeset states did not
     converge at ss_cold_hv, and ngspice's transient operating point that
     followed it stopped with 'Timestep too small; trouble with node
-    "vref"'; the deck's own fallback (the transient alone) only follows an
-    operating point that lands off the checkerboard, not one that fails,
-    so the run gave no figure. In a one-off run of the same netlist the
-    transient operating point alone (optran 0 0 0 10n 5u 0) converged
-    there, with or without the .nodeset lines (Va 748.6 mV, the sampled
-    cells on the checkerboard). Not fixed yet: the deck is to take the
-    transient alone after a failed Newton attempt, and be rerun at the five
-    corners and the crossings; listed in signoff/pending
-    (crossing_va_loop).
+    "vref"'; the deck's own fallback (the transient alone) only followed an
+    operating point that landed off the checkerboard, not one that failed,
+    so the run gave no figure there or at ss_rc_bcs (both cut at 30
+    minutes). A failed `op` leaves no node voltage to read, and the deck
+    counted the cells off the checkerboard, so a missing solution counted
+    none off. Fix: two attempts a code, each judged by the cells that read
+    on the checkerboard (a missing solution reads none): first Newton's
+    method alone, the transient deselected by a zero step (`optran 1 0 0 0
+    5u 0`), which fails within seconds where it fails; then the transient
+    operating point alone (`optran 0 0 0 10n 5u 0`), which converged at
+    tt, ff_hot, fs_hot and ss_cold_hv in about 3 minutes (Newton's method
+    holds at ss_cold and sf_cold, and at code 15 everywhere). The loop over
+    the two codes is written once.
+
+## Logic flow
+
+36. **The flow removed the RTL's delay cells and output drivers.** The
+    resizer's buffer removal at global placement takes out buffer-function
+    cells; on the Yosys netlist it removed all eight. Fix: flow/keep.tcl
+    marks them dont_touch, and flow/sta.tcl checks that the RTL's 10 kit
+    cells are all still there.
+37. **Kept cells were left off the power grid.** Kept from synthesis on,
+    the cells were skipped by global connection (ODB-0383). Fix: they are
+    kept from global placement on, after the grid has connected them.
+38. **Clock tree synthesis stopped with ODB-0370.** The clock gates were
+    kept too, and the tree must reconnect their CLK pins. Fix: only the
+    delay cells and drivers are kept; nothing removes a clock gate.
+39. **Setup slack -0.241 ns at the slow corner, on PRE_N.** The clock tree
+    put 8 delay buffers (about 1 ns) ahead of the free-running flops to
+    match the gated ones, while the output budgets counted from the CLK
+    port. Tried: `-delay_buffer_derate 0` (no change);
+    `-no_insertion_delay` (+0.238 ns, but 59 hold delay cells on the inputs
+    and the address flops' clock 0.45 ns behind BOOST_EN's). Fix: port
+    budgets from the registers' mean clock arrival (signoff's sdc.tcl,
+    re-read after the tree in POST_CTS_TCL), with the stock balanced tree:
+    setup slack +0.029 ns, hold +0.048 ns, 137 cells (`signoff sim
+    signoff/korva.toml logic_flow`).
+
+## Model and production trim
+
+40. **The model's read SNM was 13.85 mV off a die.** Over 30 tt dies the
+    model, fed each die's threshold draws, was up to 13.85 mV off the
+    transistors' snm_read of the same die. Cause: the kit also draws
+    factuo, W and L for each device, which the model left out (against a
+    die with only delvto drawn it was within 0.4 mV); a longer gate comes
+    out stronger in the kit's devices, so folding the draws into one
+    current factor did not work. Fix: curve runs with factuo, W and L each
+    moved, and the die's four draws read in the same run: at most 0.86 mV
+    over the 30 dies, 1.38 mV over 5 dies at each of the five corners.
+41. **The sense amplifier's die runs failed with "unknown subckt".** They
+    were given the header's path in place of its text. Fix: the file is
+    read.
+42. **The sense amplifier's noise read 46 mV.** With SAE high at DC the
+    pair's drains sat near 30 mV and the gain was 0.025. Fix: the noise
+    runs at the bias where the latch node sits at half the supply, found by
+    bisection over .op runs (a DC sweep with a measure missed it by 60 mV
+    at ss_cold); 0.21 to 0.81 mV rms over the corners, an estimate from
+    .noise.
+43. **`setplot noise2` failed after 31 .op plots.** Fix: the deck reads the
+    current plot after .noise.
+44. **The production choice never took effect in the first deck.** A Python
+    line in the deck's `shell` command wrote choice.ng as one line, since
+    ngspice strips the backslashes of `\n`, so alterparam never ran. Fix:
+    trim/production.py writes the choice, and the run reads back the code
+    and rows the circuit held and fails on any difference.
+45. **The model's calibration failed inside the production run** with
+    "unknown subckt sg13g2_inv_1": va_gen's runs need the kit inverters,
+    which the bench's cell list lacked. Fix: the list names sg13g2_inv_1,
+    _2 and _4, and the deck takes every cell from $SIGNOFF_NETLIST.
