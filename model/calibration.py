@@ -28,6 +28,14 @@ def _num(value):
     return f"{value:.7g}"
 
 
+def _moved_sweep(path, value, rest, sweep, name):
+    """Control lines: one device parameter moved (path None: none), a DC sweep whose q and qb
+    go to NAME.dat, and the parameter put back to rest."""
+    lines = [f"alter {path} = {_num(value)}"] if path else []
+    lines += [sweep, "let q = v(q)", "let qb = v(qb)", f"wrdata {name}.dat q qb"]
+    return lines + ([f"alter {path} = {_num(rest)}"] if path else [])
+
+
 def _deck(name, **params):
     """The text of benches/model/NAME.sp with its includes read in, after .param lines."""
     text = sim.inline(sim.DECKS / f"{name}.sp")
@@ -116,12 +124,7 @@ def curves_control(cell, vdd, levels, sens_levels):
                         name = f"cv_{bias}_{li}_{curve}_{device}_{kind}{km.DRAWS[kind].index(shift)}"
                         base = {"factuo": 1.0, "w": cell[device].w, "l": cell[device].l}[kind]
                         path, value, rest = cell[device].path("xcell") + f"[{kind}]", base + shift, base
-                    if path:
-                        control.append(f"alter {path} = {_num(value)}")
-                    control += [f"dc vs 0 {_num(top)} {_num(km.SWEEP_STEP)}", "let q = v(q)", "let qb = v(qb)",
-                                f"wrdata {name}.dat q qb"]
-                    if path:
-                        control.append(f"alter {path} = {_num(rest)}")
+                    control += _moved_sweep(path, value, rest, f"dc vs 0 {_num(top)} {_num(km.SWEEP_STEP)}", name)
                     jobs.append((name, bias, level, curve, device, shift, kind))
     return control, jobs
 
@@ -182,12 +185,7 @@ def write_control(cell, levels, sens_levels, side):
         for device, shift in moved:
             name = f"wm_{li}_{side}_" + ("nom" if device is None else f"{device}_{km.SHIFTS_WRITE.index(shift)}")
             path = cell[device].path("xcell") + "[delvto]" if device else None
-            if path:
-                control.append(f"alter {path} = {_num(shift)}")
-            control += [f"dc {source} {_num(level)} 0 -{_num(km.SWEEP_STEP)}", "let q = v(q)", "let qb = v(qb)",
-                        f"wrdata {name}.dat q qb"]
-            if path:
-                control.append(f"alter {path} = 0")
+            control += _moved_sweep(path, shift, 0, f"dc {source} {_num(level)} 0 -{_num(km.SWEEP_STEP)}", name)
             jobs.append((name, level, side, device, shift))
     return control, jobs
 

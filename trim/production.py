@@ -71,6 +71,9 @@ import traceback
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))           # the project's packages (korva, model)
+from korva.codes import pick, runs_of, window  # noqa: E402
 VDD = 1.08          # V: the procedure's supply, the specification's lowest
 TEMP = 27.0         # C
 NCODES = 16
@@ -326,30 +329,6 @@ def die_shifts(names, values):
 
 # ---- the procedure: window, code and rows -----------------------------------------------
 
-def window(passes):
-    """(low, high) of the longest run of passing codes (the lower one on a tie), or None."""
-    best, start = None, None
-    for code in range(len(passes) + 1):
-        if code < len(passes) and passes[code]:
-            start = code if start is None else start
-        elif start is not None:
-            if best is None or code - 1 - start > best[1] - best[0]:
-                best = (start, code - 1)
-            start = None
-    return best
-
-
-def pick(passes):
-    """The middle of the passing window, the lower of two middles; None if no code passes."""
-    span = window(passes)
-    return None if span is None else (span[0] + span[1]) // 2
-
-
-def runs_of(passes):
-    """How many separate runs of passing codes there are."""
-    return sum(1 for code, ok in enumerate(passes) if ok and (code == 0 or not passes[code - 1]))
-
-
 def weakest_rows(margins, count=TEST_ROWS):
     """[(row, figure, value, cell)]: the row of the cell with the least of each
     figure in turn (snm_mv, wm_mv, split_mv), then the next row of each, until
@@ -409,8 +388,6 @@ def load_model(path):
     path = Path(path).resolve()
     if not path.is_file():
         raise ProductionError(f"no model at {path}")
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))       # the model imports the project's packages (korva, model)
     if path == MODEL.resolve():
         return importlib.import_module("model.korva_model")
     spec = importlib.util.spec_from_file_location("korva_model", path)

@@ -41,6 +41,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))       # the project's packages (korva)
+from korva.codes import pick, runs_of, window  # noqa: E402
 from korva.figures import read_post_log  # noqa: E402
 
 CONFIG = "signoff/korva.toml"
@@ -177,25 +178,6 @@ def cell_view(folder, cell="bitcell"):
                      f"{cell}.schematic.spice and {cell}.spice")
 
 
-def window(passes):
-    """(low, high) of the longest run of passing codes (the lower one on a tie), or None."""
-    best, start = None, None
-    for code in range(len(passes) + 1):
-        if code < len(passes) and passes[code]:
-            start = code if start is None else start
-        elif start is not None:
-            if best is None or code - 1 - start > best[1] - best[0]:
-                best = (start, code - 1)
-            start = None
-    return best
-
-
-def pick(passes):
-    """The middle of the passing window, the lower of two middles; None if no code passes."""
-    span = window(passes)
-    return None if span is None else (span[0] + span[1]) // 2
-
-
 def table(process, out=OUT):
     """Everything doc/trim_sweep.md says about one process, from its sweep's runs."""
     number, corner = PROCESSES[process]
@@ -234,13 +216,8 @@ def table(process, out=OUT):
         raise SweepError(f"{process}: the runs used {lib['MOSlv']}, not mos_{process}")
     passes = [row["passes"] for row in rows]
     return {"process": process, "number": number, "corner": corner, "rows": rows,
-            "window": window(passes), "code": pick(passes), "runs_of_passes": _runs(passes),
+            "window": window(passes), "code": pick(passes), "runs_of_passes": runs_of(passes),
             "lib": lib, "views": sorted(views), "stamp": stamp}
-
-
-def _runs(passes):
-    """How many separate runs of passing codes there are."""
-    return sum(1 for code, ok in enumerate(passes) if ok and (code == 0 or not passes[code - 1]))
 
 
 def render(tables):

@@ -24,8 +24,9 @@ C {lab_pin.sym} 180 -80 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 220 -50 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 -80 0 0 {name=l4 lab=VSS}
 T {input pair 2.0/0.25: W L = 0.5 um2 gives a threshold offset
-sigma of 3.9 mV um x sqrt(2) / sqrt(0.5 um2) = 7.8 mV; with the latch's
-share the input offset sigma is about 10 mV (budget 12 mV)} 380 -200 0 0 0.2 0.2 {}
+sigma of 4.1 mV um x sqrt(2) / sqrt(0.5 um2) = 8.2 mV (A_VT fitted by the
+model); with the latch's share the model puts the input offset sigma at
+11.6 mV at fs_hot, the worst corner (budget 12 mV)} 380 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1 l=0.25u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 0 {name=l5 lab=X1}
 C {lab_pin.sym} 80 -200 0 0 {name=l6 lab=BL}
@@ -36,15 +37,16 @@ C {lab_pin.sym} 320 -230 0 0 {name=l9 lab=X2}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=BLB}
 C {lab_pin.sym} 320 -170 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 320 -200 0 0 {name=l12 lab=VSS}
-T {latch n 1.0/0.25, p 0.50/0.13: regenerate once X1, X2 have
+T {latch n 3.0/0.25, p 0.50/0.13: regenerate once X1, X2 have
 fallen; their mismatch, divided by the pair's gain, is the rest of the
-offset (n 0.50/0.13 gave 12 mV of it alone)} 380 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -320 0 0 {name=M3 l=0.25u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+offset. n at 1.0/0.25 gave 13.3 mV at fs_hot in all, 2.0/0.25 12.0 mV;
+3.0/0.25 gives 11.6 mV (the model bench)} 380 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -320 0 0 {name=M3 l=0.25u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -350 0 0 {name=l13 lab=O1}
 C {lab_pin.sym} 80 -320 0 0 {name=l14 lab=O2}
 C {lab_pin.sym} 120 -290 0 0 {name=l15 lab=X1}
 C {lab_pin.sym} 120 -320 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -320 0 0 {name=M4 l=0.25u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -320 0 0 {name=M4 l=0.25u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -350 0 0 {name=l17 lab=O2}
 C {lab_pin.sym} 280 -320 0 0 {name=l18 lab=O1}
 C {lab_pin.sym} 320 -290 0 0 {name=l19 lab=X2}
