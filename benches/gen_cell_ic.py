@@ -28,8 +28,17 @@ operating point put every cell at its metastable middle, 0.33 V on both
 nodes.) With --op-check the file also gives the same states as .nodeset lines (the
 starting guess of Newton's method for an operating point) and saves every
 cell's q node, so that a deck can count, in its .control section after an
-operating point, the cells off the pattern (a stored 1 under 0.3 V, a
-stored 0 above it). With --check the
+operating point, the cells on the pattern (a stored 1 above 0.3 V, a
+stored 0 below it); and, for va_loop's deck (top level: va_gen's string as
+xstr and OTA as xota, the 16 columns as xcol0 to xcol15 with DOUT on dout0 to
+dout15), .nodeset guesses for the nodes that Newton's method could not find
+from the cells alone (doc/failures.md, entry 49): each string node at its
+share of VREF (unit k of the 120 counted from VSS at VREF x k / 120); the
+OTA's bias diode nb at 0.45 V, its bias string between nb and VREF, its tail
+at 0.25 V and its mirror node at VDD - 0.45 V; each column's output latch
+(DOUT low, DOUTB high) and the nodes that idle leaves to leakage alone (the
+write driver's S1, S2 at 0 and VAS at Va, the sense amplifier's TAIL at
+0.3 V). With --check the
 file also prints start_errors, the number of cells that are not in the
 pattern's state 0.1 ns into the run (a stored 1 above 0.3 V, a
 stored 0 below it), counted by a behavioural source of the bench that only
@@ -81,6 +90,21 @@ if op_check:
     # entry 34.)
     for row in range(16):
         print(".save " + " ".join(f"v({prefix}xarr.q_{row}_{col})" for col in range(16)))
+    # va_gen's string: 75 units below t[0] (sb[j] is unit j + 1), the 16 taps
+    # t[i] (unit 75 + i), 29 units above t[15] to VREF (sa[k] is unit 91 + k).
+    units = ([(f"xstr.sb[{j}]", j + 1) for j in range(74)] + [(f"xstr.t[{i}]", 75 + i) for i in range(16)]
+             + [(f"xstr.sa[{k}]", 91 + k) for k in range(29)])
+    for start in range(0, len(units), 6):
+        print(".nodeset " + " ".join(f"v({prefix}{node})={{vref*{unit}/120}}" for node, unit in units[start:start + 6]))
+    # the OTA: bias diode, its 22-unit string from VREF (rb[k] is unit k + 1 above nb), tail, mirror
+    print(f".nodeset v({prefix}xota.nb)=0.45 v({prefix}xota.tail)=0.25 v({prefix}xota.d1)={{vdd-0.45}}")
+    for start in (0, 11):
+        print(".nodeset " + " ".join(f"v({prefix}xota.rb[{k}])={{0.45+(vref-0.45)*{k + 1}/22}}"
+                                     for k in range(start, min(start + 11, 21))))
+    # the columns: output latch, write driver and sense amplifier nodes at idle
+    for col in range(16):
+        print(f".nodeset v({prefix}dout{col})=0 v({prefix}xcol{col}.xsa.doutb)={{vdd}} v({prefix}xcol{col}.xwd.s1)=0 "
+              f"v({prefix}xcol{col}.xwd.s2)=0 v({prefix}xcol{col}.xwd.vas)={{va_ic}} v({prefix}xcol{col}.xsa.tail)=0.3")
 if check:
     cells = [(row, col) for row in range(16) for col in range(16)]
     # A bench instrument, not part of the macro: a behavioural source that

@@ -18,32 +18,29 @@
 *                        unity-gain frequency of that code
 *   itail_ua             the OTA's tail current (its only draw from VDD; the
 *                        trim inverters and the tree are static) at code 0
-* Each operating point takes at most two attempts, the same at both codes:
-*   1  Newton's method alone from .nodeset values (the cells' checkerboard,
-*      VA and the row supplies; build/ic/retention_op_ic.spice, written for
-*      a bench that places the array as xarr on the net va), gmin stepping,
-*      source stepping and ngspice's transient operating point off
-*      (optran 1 0 0 0 5u 0: a zero step deselects the transient);
-*   2  the transient operating point alone, a 5 us transient from the .ic
-*      states (optran 0 0 0 10n 5u 0; the log notes "Transient op started").
-* An attempt fails when op finds no solution or leaves a cell off the
-* checkerboard; the deck counts the cells that read on it, so a missing
-* solution counts all 256 off. Gmin stepping lands the 256 symmetric cells on
-* their metastable point, and a supply ramp in the transient flips about half
-* of them (doc/failures.md, entries 21, 34 and 35). opmode0 and opmode15 print
-* the attempt that held (1 or 2); where both fail the deck prints cells_off
-* (256 where no operating point was made) and no phase margin, so the run
-* fails. Every later analysis of a code takes the path its operating point
-* took. The run shows that each operating point is settled: at each code it
-* prints the cells off the checkerboard (cells_off0, cells_off15, and
+* Each operating point is Newton's method alone from .nodeset values
+* (build/ic/retention_op_ic.spice, written by benches/gen_cell_ic.py
+* --op-check for this deck): the cells' checkerboard, VA and the row
+* supplies; va_gen's string and OTA bias; the columns' output latches and
+* the nodes that idle leaves to leakage alone; gmin stepping, source stepping and
+* ngspice's transient operating point off (optran 1 0 0 0 5u 0: a zero step
+* deselects the transient). gmin stepping lands the 256 symmetric cells on
+* their metastable point, and the transient operating point stalled at
+* sf_cold and at the crossing ss_rc_bcs (doc/failures.md, entries 21, 34, 35
+* and 49). Where Newton's method fails, ngspice's error fails the run; where
+* it lands with a cell off the checkerboard, the deck prints cells_off and no
+* phase margin, so the run fails. Every later analysis of a code takes the
+* same path. The run shows that each operating point is settled: at each code
+* it prints the cells off the checkerboard (cells_off0, cells_off15, and
 * cells_off, the larger; counted in the control section from the cells' q
-* nodes, which the .ic file saves; a stored 1 under 0.3 V, a stored 0 above
-* it, the checkerboard storing (row + column) mod 2 as gen_cell_ic.py
-* writes it), and compares Va and the tail current with the end of a 15 us
-* transient from the same .ic states (op_va_shift_mv in mV and
-* op_itail_shift_pct in percent of the tail current, each the larger of the
-* two codes). Project rows hold all three. The DC path through vinj keeps the
-* loop closed for the operating point.
+* nodes, which the .ic file saves: the cells that read on the checkerboard,
+* a stored 1 above 0.3 V and a stored 0 below it, the checkerboard storing
+* (row + column) mod 2 as gen_cell_ic.py writes it, taken from 256), and
+* compares Va and the tail current with the end of a 15 us transient from
+* the same .ic states (op_va_shift_mv in mV and op_itail_shift_pct in percent
+* of the tail current, each the larger of the two codes). Project rows hold
+* all three. The DC path through vinj keeps the loop closed for the operating
+* point.
 
 .include ../build/xschem/bitcell.spice
 .include ../build/xschem/rowhdr.spice
@@ -142,8 +139,10 @@ xlo15 lo15 dout15 vdd 0 sg13g2_inv_1
 .save v(va) v(inn) i(vinj) i(vmva)
 
 * Sparse, not the configuration's KLU (doc/failures.md, entry 17). noinit:
-* no listing of the transient's initial solution in the log.
-.options sparse noinit
+* no listing of the transient's initial solution in the log. itl1: Newton's
+* method may take 1000 iterations for an operating point, not 100 (it
+* needed more at ff_hot, 105 C; doc/failures.md, entry 49).
+.options sparse noinit itl1=1000
 
 .control
 * Per code (0, then 15): the operating point, the cells off the
@@ -159,40 +158,27 @@ set ishift_worst = 0
 foreach code 0 15
   alterparam code = $code
   alterparam isel = 0
-  set opmode = 0
-  foreach attempt 1 2
-    reset
-    if $attempt = 1
-      optran 1 0 0 0 5u 0
-    else
-      optran 0 0 0 10n 5u 0
-    end
-    op
-    let cells_on = 0
-    foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        set node = "xarr.q_{$r}_{$c}"
-        let vq = v($node)
-        let stored = ($r + $c) - 2*floor(($r + $c)/2)
-        let cells_on = cells_on + stored*(vq gt 0.3) + (1 - stored)*(vq lt 0.3)
-      end
-    end
-    let cells_off_now = 256 - cells_on
-    set cells = $&cells_off_now
-    echo va_loop: code $code attempt $attempt: $cells cells off the checkerboard
-    if $cells = 0
-      set opmode = $attempt
-      break
+  reset
+  optran 1 0 0 0 5u 0
+  op
+  let cells_on = 0
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      set node = "xarr.q_{$r}_{$c}"
+      let vq = v($node)
+      let stored = ($r + $c) - 2*floor(($r + $c)/2)
+      let cells_on = cells_on + stored*(vq gt 0.3) + (1 - stored)*(vq lt 0.3)
     end
   end
+  let cells_off_now = 256 - cells_on
+  set cells = $&cells_off_now
   let cells_off{$code} = $cells
-  let opmode{$code} = $opmode
-  print cells_off{$code} opmode{$code}
+  print cells_off{$code}
   if $cells > $cells_worst
     set cells_worst = $cells
   end
-  if $opmode = 0
-    echo va_loop: code $code: no operating point on the checkerboard; no phase margin
+  if $cells > 0
+    echo va_loop: code $code: the operating point is off the checkerboard; no phase margin
     break
   end
   let va_op = 1000*v(va)
@@ -208,11 +194,7 @@ foreach code 0 15
   set tvplot = $curplot
   alterparam isel = 1
   reset
-  if $opmode = 1
-    optran 1 0 0 0 5u 0
-  else
-    optran 0 0 0 10n 5u 0
-  end
+  optran 1 0 0 0 5u 0
   ac dec 20 10 10g
   let ti = i(vinj)/(1 - i(vinj))
   let t = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
@@ -235,11 +217,7 @@ foreach code 0 15
   * cells' .ic states: Va and the tail current over its last microsecond
   alterparam isel = 0
   reset
-  if $opmode = 1
-    optran 1 0 0 0 5u 0
-  else
-    optran 0 0 0 10n 5u 0
-  end
+  optran 1 0 0 0 5u 0
   tran 10n 15u
   meas tran va_long avg v(va) from=14u to=15u
   meas tran it_long avg i(vmva) from=14u to=15u
@@ -255,7 +233,7 @@ end
 let cells_off = $cells_worst
 print cells_off
 * the loop's figures only where both codes gave them
-if $opmode > 0
+if $cells_worst = 0
   let pm_deg = $pm_worst
   let ugf_mhz = $ugf_worst
   let op_va_shift_mv = $shift_worst

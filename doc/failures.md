@@ -264,14 +264,14 @@ line says otherwise.
     so the run gave no figure there or at ss_rc_bcs (both cut at 30
     minutes). A failed `op` leaves no node voltage to read, and the deck
     counted the cells off the checkerboard, so a missing solution counted
-    none off. Fix: two attempts a code, each judged by the cells that read
-    on the checkerboard (a missing solution reads none): first Newton's
-    method alone, the transient deselected by a zero step (`optran 1 0 0 0
-    5u 0`), which fails within seconds where it fails; then the transient
-    operating point alone (`optran 0 0 0 10n 5u 0`), which converged at
-    tt, ff_hot, fs_hot and ss_cold_hv in about 3 minutes (Newton's method
-    holds at ss_cold and sf_cold, and at code 15 everywhere). The loop over
-    the two codes is written once.
+    none off. First fix: two attempts a code, judged by the cells that
+    read on the checkerboard (a missing solution reads none): Newton's
+    method alone (`optran 1 0 0 0 5u 0`, the transient deselected by its
+    zero step), then the transient operating point alone (`optran 0 0 0
+    10n 5u 0`). The transient alone converged at tt, ff_hot, fs_hot and
+    ss_cold_hv in about 3 minutes, but at ss_rc_bcs it ran past 30
+    minutes, and signoff fails a run whose log holds ngspice's error from
+    the failed first attempt; see entry 49 for the fix.
 
 ## Logic flow
 
@@ -328,3 +328,45 @@ line says otherwise.
     "unknown subckt sg13g2_inv_1": va_gen's runs need the kit inverters,
     which the bench's cell list lacked. Fix: the list names sg13g2_inv_1,
     _2 and _4, and the deck takes every cell from $SIGNOFF_NETLIST.
+46. **The sense amplifier's offset sigma was over its 12 mV budget.** The
+    model bench put it at 13.28 mV at fs_hot (10.4 to 11.1 mV at the other
+    corners), most of it from the latch NMOS (1.0/0.25 um) divided by the
+    pair's gain. Tried on the model bench at fs_hot (`signoff sim
+    signoff/korva.toml model --corner fs_hot --samples 0`): latch NMOS
+    2.0/0.25, 12.00 mV; 3.0/0.25, 11.59 mV; 2.0/0.25 with the latch PMOS at
+    1.0/0.13, 11.47 mV. Fix: latch NMOS 3.0/0.25, the one device pair
+    changed.
+47. **The model's write margin reads 0 where the transistors write.** In
+    `make trim`, cell (13, 1) of ss die 1 fails the model at code 0 with no
+    write margin at Va - 40 mV. There the nominal cell writes with no pull
+    (its margin equals the level), and each of four device shifts alone
+    makes it bistable, a drop of 114 to 231 mV; the model adds the four
+    drops. Not fixed: a shift's response on the far side of that step is
+    not additive, and the model has no run of the cell with its six shifts
+    together; the procedure's window at ss starts at code 1 and ss takes
+    code 8 (signoff/pending, model_write_margin).
+48. **CI failed on the commit that drew the core.** Its signoff/pending had
+    lost the five rows of the sequencer's logic (logic_bench, logic_reset,
+    logic_route, logic_setup_slack, logic_hold_slack), whose benches were
+    not yet in signoff/korva.toml, so signoff failed those rows rather than
+    holding them open. Fix: the benches and their rows land together;
+    pending rows are removed only with the part they wait for.
+49. **Newton's method for va_loop's operating point failed at tt, ff_hot
+    and fs_hot.** The .nodeset values held the cells, VA and the row
+    supplies, but not the columns: each output latch (two NOR gates,
+    bistable while SAE is low) and the nodes that idle leaves to leakage
+    alone (the write driver's S1, S2 and VAS, the sense amplifier's TAIL).
+    Tried at tt in one-off runs: .nodeset values of the latches alone
+    converge (Va 747.08 mV), of the idle nodes alone too (747.13 mV), and
+    of both (747.13 mV, the transient operating point's figure). With both,
+    Newton's method still stopped at its 100 iterations at ff_hot and
+    fs_hot (105 C), va_gen's string unsettled; with 1000 it converged at
+    ff_hot (Va 754.46 mV) but not at fs_hot, where the OTA's bias diode and
+    tail wandered, nor at the crossing ss_cold_hv, where the string's
+    nodes ran off to -1e6 V. Guesses for the OTA's bias (nb 0.45 V, tail
+    0.25 V, its bias string between) converged fs_hot (Va 743.25 mV);
+    ss_cold_hv needed the string's nodes too (each at its share of VREF;
+    Va 748.58 mV, the transient operating point's 748.6 mV). Fix: the
+    .nodeset values of cells, string, OTA and columns, written by
+    gen_cell_ic.py --op-check, and itl1=1000; Newton's method alone at
+    every code and corner, no transient operating point.

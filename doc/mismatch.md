@@ -22,8 +22,8 @@ a corner:
 |---|---|---|---|---|---|---|---|---|
 | tt | 7 | snm_mv (read SNM) | 50 | 239.2 | 9.97 | 209.3 | >= 40 (snm_read_3sigma) | met, extracted |
 | tt | 7 | wm_mv (write margin) | 50 | 628.6 | 49.68 | 479.6 | >= 50 (write_margin_3sigma) | met, extracted |
-| ss_cold | 7 | snm_mv (read SNM) | 50 | 245.0 | 9.16 | 217.6 | >= 40 (snm_read_3sigma) | met, extracted |
-| ss_cold | 7 | wm_mv (write margin) | 50 | 511.2 | 20.19 | 450.6 | >= 50 (write_margin_3sigma) | met, extracted |
+| ss_cold | 8 | snm_mv (read SNM) | 50 | 244.8 | 9.16 | 217.3 | >= 40 (snm_read_3sigma) | met, extracted |
+| ss_cold | 8 | wm_mv (write margin) | 50 | 506.9 | 18.65 | 451.0 | >= 50 (write_margin_3sigma) | met, extracted |
 | ff_hot | 7 | snm_mv (read SNM) | 50 | 196.0 | 10.64 | 164.1 | >= 40 (snm_read_3sigma) | met, extracted |
 | ff_hot | 7 | wm_mv (write margin) | 50 | 709.5 | 39.35 | 591.5 | >= 50 (write_margin_3sigma) | met, extracted |
 | sf_cold | 7 | snm_mv (read SNM) | 50 | 258.0 | 9.58 | 229.2 | >= 40 (snm_read_3sigma) | met, extracted |
