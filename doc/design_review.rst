@@ -15,7 +15,7 @@ Severity: **high**, a wrong figure or a macro that fails at a corner;
 
 Results name their run. Unless a row says otherwise, "CI run" is the run of
 ``signoff run`` on signoff/korva.toml, signoff/bitcell.toml and
-signoff/array.toml of 2026-12-25 on a clean clone (74 minutes, other simulations sharing the machine); the
+signoff/array.toml of 2026-12-26 on a clean clone (62 minutes, `make crossings` beside it at the lowest priority); the
 cell rows (snm_read, write_margin) and the array rows (bitline_split,
 retention, va_busy, pattern and every bench that places the array) simulate
 the extracted layout, the other blocks their schematics. Open items stand in
@@ -71,15 +71,14 @@ signoff/pending.
        every edge against a reference model); benches/seq_phases.sp on
        transistors, project row seq_phase_errors at ff_hot, where the
        delay cells leave the least margin; the pattern run at every corner
-     - logic_bench 0 failures of 59,621 checks (signoff sim run, not yet
-       in a CI run); seq_phase_errors 0 of 53 checks at ff_hot (smallest pair margin 0.242 ns); pattern 0 errors and 0 wordline errors at every corner
+     - logic_bench 0 failures of 59,621 checks; seq_phase_errors 0 of 53 checks at ff_hot (smallest pair margin 0.243 ns); pattern 0 errors and 0 wordline errors at every corner
    * - R5
      - Sequencer current over its guess; the macro near 250 uA
      - medium
      - budget from Liberty energies; <= 8 free-running flops; ADDR once an
        access, DIN only on writes
      - benches/supply.sp: idd_ua (row supply_current) and seq_idd_ua
-     - supply_current met, 234.7 uA at tt (limit 250); the sequencer draws 116.0 uA against its ~90 uA budget (pending, seq_current)
+     - supply_current met, 238.9 uA at tt (limit 250); the sequencer draws 116.0 uA against its ~90 uA budget (pending, seq_current)
    * - R6
      - ADDR, WE and DIN flops unknown after reset
      - medium
@@ -87,8 +86,7 @@ signoff/pending.
      - tests/test_seq_rtl.py (reset in mid-access); logic_reset
        (tests/rtl/tb_korva_seq_reset.sv: any X or Z output after reset
        counts), with two planted reset bugs in tests/test_logic.py
-     - tests pass; logic_reset 0 unknown outputs of 26 (signoff sim run,
-       not yet in a CI run)
+     - tests pass; logic_reset 0 unknown outputs of 26
    * - R7
      - TRIM = 15 at fs_hot, 1.08 V: the OTA's input device leaves
        saturation, Va sits tens of mV low, and va_settle passes on a wrong
@@ -116,7 +114,7 @@ signoff/pending.
      - C >= Q / (0.9 x 25 mV) at bcs; MIM tiles over the analog blocks, a
        strip of its own for the rest; macro <= 15,000 um2
      - va_busy prints dip_mv at every corner; the area estimate in README
-     - dip_mv 17.3 to 20.0 mV; the macro's estimated area is 18,791 um2 with the MIM side by side, over 15,000 (pending, macro_area)
+     - dip_mv 17.2 to 19.9 mV; the macro's estimated area is 18,807 um2 with the MIM side by side, over 15,000 (pending, macro_area)
    * - R10
      - snm_read_3sigma misjudged from the sigma of SNM: mean - 3 sigma 12 to
        28 mV
@@ -133,7 +131,7 @@ signoff/pending.
      - settled starts (.ic), few saved nodes, DC-only samples, the KLU
        solver, one analysis a run; no run over 20 minutes
      - README's minutes-per-bench table, measured from the CI run
-     - missed: pattern at ss_cold 36.6 minutes with other simulations sharing the machine, 22.3 in the run before it that had the machine to itself (limit 20); the whole run 74 and 53 minutes (aim 30); pending, run_minutes
+     - missed: pattern at ss_cold 22.6 minutes (limit 20); the whole run 62 minutes (aim 30); pending, run_minutes
    * - S1
      - Nothing shows that the read row really is on VDD: a miswired BOOST
        passes the checkerboard
@@ -143,7 +141,7 @@ signoff/pending.
        (write) during its wordline pulse
      - project row pattern_row_supply; tests test_pattern.py (row left on
        Va, late header, weak header, write row off Va)
-     - pattern_row_supply met at every corner: 0 accesses off (worst read-row sag 13.2 mV at ff_hot, 8.0 mV at tt)
+     - pattern_row_supply met at every corner: 0 accesses off
    * - S2
      - The checkerboard can't see two addresses that share a row
      - medium
@@ -195,8 +193,8 @@ signoff/pending.
        sample it predicts that die's read SNM from its device shifts
        (delvto, read in the same run)
      - model_snm_agreement (locked: 5 samples at each of the five corners)
-     - met in signoff sim runs of the model bench, 5 samples at each
-       corner: at most 1.38 mV (ss_cold), limit 15 mV; not yet in a CI run
+     - met: at most 1.38 mV (ss_cold, sample 3) over the 25 dies, limit
+       15 mV
    * - R15
      - Production reads thresholds from one netlist and confirms on
        another: under one seed they are two dies
@@ -206,8 +204,9 @@ signoff/pending.
      - production_trim; tests/test_production.py (draws set by alter on
        renamed devices, read back through the procedure's own print lines
        and mapped by nets; missing or garbled devices fail)
-     - tests pass; production_trim met on three tt dies in a signoff sim
-       run (code 7, 0 bits in error); not yet in a CI run
+     - tests pass; production_trim met on three tt dies (code 7, 0 bits
+       in error, 8.1 to 8.6 minutes a die); make trim on three dies of each
+       process, 0 bits in error on the 15 (trim/codes.spice)
    * - R16
      - bitline_split and va_busy on "the extracted array" see extracted
        cells on an unloaded wire: tie strips and cell-edge coupling are in

@@ -55,18 +55,18 @@ korva_bank (spice/korva_bank.spice) is korva_seq and korva_core
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone (`.ci/run`, 74
+Figures from the CI run of 2026-12-26 on a clean clone (`.ci/run`, 62
 minutes, see below; run folders build/signoff/NAME/spec/BENCH/CORNER), unless a row
 names another run. Corners: tt, ss_cold, ff_hot, sf_cold, fs_hot (the
-specification's five, each at its process's trim code); "worst" is the worst
+specification's five, each at its process's trim code: 7, 8 at ss); "worst" is the worst
 of all the corners the row names. Netlist: **extracted** where the bench
 simulates the bitcell or array16x16 extracted by Magic from its layout (the
 run folder's cells.spice opens with "array16x16, extracted by Magic" or
 "bitcell, extracted by Magic"), the other blocks of the same bench as
-schematics; **schematic** where the bench holds no drawn cell. (signoff's
-spec/values.csv marks every row of signoff/korva.toml "schematic", since
-some of each bench's cells are schematics; see signoff/pending,
-values_netlist_label.)
+schematics; **schematic** where the bench holds no drawn cell; **model**
+where the figure is the Python model's. (signoff's spec/values.csv marks
+every row of signoff/korva.toml "schematic", since some of each bench's
+cells are schematics; see signoff/pending, values_netlist_label.)
 
 | row (bench) | limit | worst | where | range over the corners | netlist | status |
 |---|---|---|---|---|---|---|
@@ -75,35 +75,37 @@ values_netlist_label.)
 | pattern_bits (pattern): bits compared | >= 256 | 256 | all five | 256 | extracted array | met |
 | pattern_low_supply, stretch (pattern at 0.96 V) | 0 | 0 | tt, 0.96 V | - | extracted array | met |
 | pattern_wordlines (pattern, project row, S2): accesses with a wrong wordline | 0 | 0 | all five | 0 | extracted array | met |
-| pattern_row_supply (pattern, project row, S1): accesses with the row supply off by > 20 mV | 0 | 0 (worst read sag 13.2 mV, ff_hot; 8.0 mV at tt) | all five | 0 | extracted array | met |
+| pattern_row_supply (pattern, project row, S1): accesses with the row supply off by > 20 mV | 0 | 0 | all five | 0 | extracted array | met |
 | pattern_start (pattern, project row): cells not at the inverse pattern at the start | 0 | 0 | all five | 0 | extracted array | met |
 | snm_read (snm_read): read SNM, the worse of idle Va and idle Va - 40 mV | >= 120 mV | 181.9 mV | fs_hot | 181.9 to 268.4 mV | extracted cell | met |
 | snm_read (signoff/bitcell.toml, the cell alone) | >= 120 mV | 181.9 mV | fs_hot | 181.9 to 268.4 mV | extracted cell | met |
 | snm_read_3sigma (snm_read, 50 fixed seeds, mean - 3 sigma) | >= 40 mV | 209.3 mV | tt | - | extracted cell | met |
 | snm_read_3sigma_stretch | >= 60 mV | 209.3 mV | tt | - | extracted cell | met |
 | write_margin_3sigma (write_margin, 50 fixed seeds, mean - 3 sigma) | >= 50 mV | 479.6 mV | tt | - | extracted cell | met |
-| bitline_split (bitline_split, far word, -40 and 105 C) | >= 100 mV | 617.7 mV | sf_cold, -40 C | 617.7 to 922.9 mV | extracted array | met |
+| bitline_split (bitline_split, far word, -40 and 105 C) | >= 100 mV | 617.6 mV | sf_cold, -40 C | 617.6 to 922.9 mV | extracted array | met |
 | retention_leakage (retention, VA current incl. the 32 bitlines, plus the array's VDD current) | <= 2 uA | 0.692 uA | ff_hot | 0.020 to 0.692 uA | extracted array | met |
 | retention_leakage (signoff/array.toml, the array alone, VA and bitlines from a bench source) | <= 2 uA | 0.653 uA | ff_hot | 0.0001 to 0.653 uA | extracted array | met |
-| supply_current (supply): VDD and VREF, read/write at 50 MHz | <= 250 uA | 234.7 uA | tt | - | extracted array | met |
+| supply_current (supply): VDD and VREF, read/write at 50 MHz | <= 250 uA | 238.9 uA | tt | - | extracted array | met |
 | sequencer alone (supply, seq_idd_ua; R5) | ~90 uA budget | 116.0 uA | tt | - | schematic (kit cells) | over budget, pending |
-| core alone / VREF (supply, core_idd_ua / vref_ua) | - | 116.8 uA / 1.85 uA | tt | - | extracted array | printed |
+| core alone / VREF (supply, core_idd_ua / vref_ua) | - | 121.1 uA / 1.85 uA | tt | - | extracted array | printed |
 | va_phase_margin (va_loop, codes 0 and 15) | >= 55 deg | 77.8 deg | ff_hot | 77.8 to 80.9 deg | extracted array (load) | met |
-| va_loop_op_cells / op_va / op_tail (va_loop, project rows): cells off the checkerboard, Va and tail shift against a 15 us transient | 0 / 0.5 mV / 1 % | 0 / 0.26 mV / 0.009 % | fs_hot / ff_hot | 0; 0.0001 to 0.26 mV; 0.00007 to 0.009 % | extracted array (load) | met |
+| va_loop_op_cells / op_va / op_tail (va_loop, project rows): cells off the checkerboard at Newton's operating point, Va and tail shift against a 15 us transient | 0 / 0.5 mV / 1 % | 0 / 0.0005 mV / 0.0004 % | fs_hot / ff_hot | 0; 0.0001 to 0.0005 mV; 0.00002 to 0.0004 % | extracted array (load) | met |
 | va_settle_up (va_settle) | <= 1000 ns | 466 ns | fs_hot | 301 to 466 ns | extracted array (load) | met |
 | va_settle_down (va_settle) | <= 1000 ns | 518 ns | fs_hot | 368 to 518 ns | extracted array (load) | met |
-| va_startup (va_startup) | <= 10 us | 2.27 us | ss_cold | 1.45 to 2.27 us | extracted array (load) | met |
+| va_startup (va_startup) | <= 10 us | 2.28 us | ss_cold | 1.45 to 2.28 us | extracted array (load) | met |
 | va_busy_drop (va_busy, project row, R1/S3) | <= 40 mV | 36.5 mV | ff_hot, code 15 | 29.0 to 36.5 mV | extracted array | met |
-| reservoir sawtooth (va_busy, dip_mv; R9) | - | 20.0 mV | ff_hot, code 15 | 17.3 to 20.0 mV | extracted array | printed |
+| reservoir sawtooth (va_busy, dip_mv; R9) | - | 19.9 mV | ff_hot, code 15 | 17.2 to 19.9 mV | extracted array | printed |
 | va_tap_error (va_settle at 1.08 V, project row, R7) | <= 3 mV | 14.4 mV | fs_hot, code 15 | 6.4 to 14.4 mV | extracted array (load) | missed, out of reach, pending |
-| seq_phase_errors (seq_phases, project row, R4) | 0 | 0 of 53 checks (smallest pair margin 0.242 ns) | ff_hot | - | schematic | met |
-| model_snm_agreement (model, 5 fixed seeds at each corner): the model's read SNM of a die, from its nominal curves and that die's device draws, against the transistors' snm_read of the same die in the same run | <= 15 mV | 1.38 mV | ss_cold | 0.27 (fs_hot) to 1.38 mV | model against extracted cell | met in `signoff sim CONFIG model --corner C --samples 5` at each corner (a copy of signoff/korva.toml with the same model stanza), 2026-12-25; not yet in a CI run |
-| model_sense_offset0 (model, project row): the sense amplifier's nominal offset | <= 3 mV | 0.031 mV | ff_hot | 0.006 to 0.031 mV | model (schematic senseamp) | met, same runs; 0.018 mV at tt in the run below |
-| production_trim (production, 3 dies at tt, 1.08 V, 27 C): bits in error at the chosen code | 0 | 0 (code 7 on each die, window 0 to 15) | tt | - | extracted array | met in `signoff sim signoff/korva.toml production --corner tt --samples 3`, 2026-12-25; not yet in a CI run |
-| logic_bench (logic_bench): failed checks of the sequencer against its reference model | 0 | 0 of 59,621 (27,254 pair checks) | - | - | RTL in Icarus | met in `signoff sim signoff/korva.toml logic_bench logic_reset logic_flow model --corner tt --samples 0`, 2026-12-25; not yet in a CI run |
-| logic_reset (logic_reset): outputs unknown after reset | 0 | 0 of 26 | - | - | RTL in Icarus | met, same run |
-| logic_route (logic_flow): violations after detailed routing | 0 | 0 | - | - | OpenROAD flow, 137 cells | met, same run |
-| logic_setup_slack / logic_hold_slack (logic_flow, slow and fast corners, 5% derate) | >= 0 ns | 0.029 / 0.048 ns | slow / fast | - | routed, extracted parasitics | met, same run |
+| seq_phase_errors (seq_phases, project row, R4) | 0 | 0 of 53 checks (smallest pair margin 0.243 ns) | ff_hot | - | schematic | met |
+| model_snm_agreement (model, 5 fixed seeds at each corner): the model's read SNM of a die, from its nominal curves and that die's device draws, against the transistors' snm_read of the same die in the same run | <= 15 mV | 1.38 mV | ss_cold, sample 3 | 0.005 to 1.38 mV (25 dies) | model against extracted cell | met |
+| model_sense_offset0 (model, project row): the sense amplifier's nominal offset | <= 3 mV | 0.018 mV | tt | 0.006 to 0.018 mV | model (schematic senseamp) | met |
+| sense amplifier offset sigma (model, sense_offset_mv; plan budget) | 12 mV budget | 11.6 mV | fs_hot | 9.9 to 11.6 mV | model (schematic senseamp) | printed, within budget |
+| read SNM, write margin, bit failures (model, nominal cell at the corner's code, 1.08 V) | - | SNM 181.9 mV (fs_hot), WM 479.2 mV (sf_cold), P_macro 8e-43 (fs_hot) | - | window of passing codes 0 to 15 at every corner | model | printed |
+| production_trim (production, 3 dies at tt, 1.08 V, 27 C): bits in error at the chosen code | 0 | 0 (code 7 on each die, window 0 to 15) | tt | 8.1 to 8.6 minutes a die | extracted array | met |
+| logic_bench (logic_bench): failed checks of the sequencer against its reference model | 0 | 0 of 59,621 (27,254 pair checks) | - | - | RTL in Icarus | met |
+| logic_reset (logic_reset): outputs unknown after reset | 0 | 0 of 26 | - | - | RTL in Icarus | met |
+| logic_route (logic_flow): violations after detailed routing | 0 | 0 | - | - | OpenROAD flow, 137 cells | met |
+| logic_setup_slack / logic_hold_slack (logic_flow, slow and fast corners, 5% derate) | >= 0 ns | 0.029 / 0.048 ns | slow / fast | - | routed, extracted parasitics | met |
 
 Drawn cells (signoff/bitcell.toml, signoff/array.toml, same CI run): DRC 0
 errors (the kit's KLayout deck) and LVS match for bitcell, rowhdr and
@@ -111,7 +113,10 @@ array16x16; both verdicts SIGNOFF PASS. layout/rules.py (in `make test`):
 0 violations of LU.b and the wide-metal spacing rules on the three GDS.
 
 Planted faults (signoff's faults check, same run): access_two_fingers is
-caught (snm_read goes from pass to fail: 44.5 mV at ff_hot); bitcell_no_tie
+caught (snm_read goes from pass to fail); model_sense_pair (one device of
+the sense amplifier's input pair at half its width) is caught by
+model_sense_offset0; logic_wl_pre_overlap (the sequencer's wordline
+overlapping the precharge) is caught by logic_bench; bitcell_no_tie
 (the bitcell drawn without its substrate tie, signoff/bitcell.toml) is caught
 by drc; access_wide is not (read SNM stays at 147 mV at fs_hot, see
 doc/failures.md, entry 5), and stands in signoff/pending. The verdict of
@@ -131,11 +136,11 @@ yet drawn, and the sequencer's cells at their Liberty area):
 | bitcell | 9.86 (extent 3.09 x 3.19 um; pitch 2.61 x 2.92 um = 7.62 um2) | signoff's bitcell.area_um2, extracted layout |
 | rowhdr | 34.26 (pitch 10.43 x 2.92 um) | signoff's rowhdr.area_um2, extracted layout |
 | array16x16 (256 cells, 16 headers) | 2,481.8 | signoff's array16x16.area_um2, extracted layout |
-| other blocks: MOS gate area (W x L) | 2,697.9 | make area, schematics |
+| other blocks: MOS gate area (W x L) | 2,713.9 | make area, schematics |
 | other blocks: rppd resistors | 2,231.0 | make area, schematics |
 | va_res: MIM reservoir | 9,604.0 | make area, schematic |
 | korva_seq: sequencer cells | 1,776.3 | make area, Liberty areas of the synthesised cells |
-| macro estimate, side by side | 18,791 | make area (9,187 without the MIM) |
+| macro estimate, side by side | 18,807 | make area (9,203 without the MIM) |
 | plan (R9) | 15,000 | architecture, Budgets |
 
 The plan's 15,000 um2 (R9) is missed while the MIM reservoir is counted
@@ -230,35 +235,37 @@ layout-png`, `make model-table` (the model over code and supply), `make trim`
 
 ## Minutes per bench
 
-Measured in the CI run of 2026-12-25 whose figures fill the results table:
-74 minutes in all (signoff's spec check of signoff/korva.toml 4336 s), the
-wall time of each ngspice run (from its deck's creation to its log's last
-write). Other simulations, outside the CI run and at the lowest priority
-for most of it, shared the machine's eight cores with it (load about 11), so
-each run is slower than it would be with the machine to itself; the CI run
-before it, on the same figures but with va_loop's former operating point,
-took 53 minutes with the machine to itself, its pattern runs 19.8 to 22.3
-minutes.
+Measured in the CI run of 2026-12-26 whose figures fill the results table:
+62 minutes in all (signoff's spec check of signoff/korva.toml 3184 s, its
+faults check 423 s), the wall time of each run (an ngspice deck from its
+creation to its log's last write; a command bench from its command line to
+its log's last write). `make crossings` ran beside it at the lowest
+priority (load about 27 on eight cores), so each run is somewhat slower than
+it would be with the machine to itself.
 
 | bench | runs | minutes per run | longest |
 |---|---|---|---|
-| pattern | 6 (five corners, tt at 0.96 V) | 32.0 to 36.6 | ss_cold, 36.6 |
-| va_loop | 5 | 11.0 to 23.6 | tt, 23.6 |
-| va_busy | 5 | 13.9 to 17.1 | tt, 17.1 |
-| supply | 1 | 14.7 | tt |
-| va_startup | 5 | 3.4 to 13.1 | ss_cold, 13.1 |
-| seq_phases | 1 (ff_hot) | 10.1 | - |
-| va_settle | 10 (five corners, each also at 1.08 V) | 2.6 to 3.9 | fs_hot, 3.9 |
-| bitline_split | 10 (five corners, -40 and 105 C) | 1.9 to 3.4 | fs_hot at -40 C, 3.4 |
-| retention | 5 | 1.1 to 2.0 | sf_cold, 2.0 |
-| write_margin | 50 samples at tt | 0.4 to 0.7 | - |
-| snm_read | 5 corners and 50 samples at tt | 0.2 to 0.5 | - |
+| pattern | 6 (five corners, tt at 0.96 V) | 20.7 to 22.6 | ss_cold, 22.6 |
+| va_busy | 5 | 9.2 to 10.6 | tt, 10.6 |
+| seq_phases | 1 (ff_hot) | 9.2 | - |
+| production | 3 dies at tt | 8.1 to 8.6 | - |
+| supply | 1 | 7.3 | tt |
+| va_loop | 5 | 5.1 to 6.4 | tt, 6.4 |
+| va_startup | 5 | 1.4 to 6.4 | ss_cold, 6.4 |
+| model | 30 (each corner, and 5 fixed seeds at each) | 1.3 to 3.3 | ff_hot, 3.3 |
+| va_settle | 10 (five corners, each also at 1.08 V) | 1.7 to 2.4 | ss_cold at 1.08 V, 2.4 |
+| bitline_split | 10 (five corners, -40 and 105 C) | 1.4 to 1.8 | ss_cold at -40 C, 1.8 |
+| logic_flow | 1 | 1.3 | - |
+| retention | 5 | 0.6 to 0.9 | sf_cold, 0.9 |
+| write_margin | 50 samples at tt | 0.3 to 0.4 | - |
+| snm_read | 5 corners and 50 samples at tt | 0.2 to 0.3 | - |
+| logic_bench, logic_reset | 1 each | under 0.1 | - |
 
 The six pattern runs dominate: the whole macro with the sequencer as
 transistors, 14,000 equations, for 32 accesses. The pattern run at ss_cold
-is over the 20 minutes that one run may take (R11) in both CI runs (22.3
-minutes alone, 36.6 shared), and the whole run is over the 30 minutes aimed
-at; both stand in signoff/pending (run_minutes).
+(22.6 minutes) is over the 20 minutes that one run may take (R11), and the
+whole run is over the 30 minutes aimed at; both stand in signoff/pending
+(run_minutes).
 
 ## Where things are
 
@@ -284,10 +291,9 @@ at; both stand in signoff/pending (run_minutes).
 ## Open items
 
 Everything not yet met or not yet built is in signoff/pending, which CI
-prints. In short: the datasheet (its generator is in doc/datasheet.py); the
-model's write margin, and the trim table that the production procedure
-would pick from it; and, with their best figures, Va - tap at 1.08 V (R7),
-the planted fault access_wide, the macro's estimated area, the sense
-amplifier's offset and the sequencer's current against their budgets, the
-Va buffer's area, the runs' minutes, va_loop at two crossings, and two finds about signoff's values table and the kit's DRC
-deck.
+prints. In short, with their best figures: Va - tap at 1.08 V (R7, out of
+reach within the fixed five-transistor OTA), the planted fault access_wide
+(the design holds it), the macro's estimated area and the sequencer's
+current against their budgets, the Va buffer's area, the runs' minutes, the
+model's write margin where a cell writes with no pull, and two finds about
+signoff's values table and the kit's DRC deck.
