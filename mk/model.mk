@@ -26,7 +26,7 @@ MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 .PHONY: model model-agreement model-table model-sense
 
 model: deps all
-	signoff sim $(MODEL_CONFIG) model --corner tt -j $(MODEL_CORES) --out build/model/tt
+	signoff sim $(MODEL_CONFIG) model --corner tt --samples 0 -j $(MODEL_CORES) --out build/model/tt
 
 model-agreement: deps all
 	@for corner in $(MODEL_CORNERS); do \
@@ -35,7 +35,7 @@ model-agreement: deps all
 	done
 
 model-table: deps all
-	KORVA_MODEL_TABLE=1 signoff sim $(MODEL_CONFIG) model --corner tt -j $(MODEL_CORES) --out build/model/table
+	KORVA_MODEL_TABLE=1 signoff sim $(MODEL_CONFIG) model --corner tt --samples 0 -j $(MODEL_CORES) --out build/model/table
 
 model-sense: deps all
 	signoff sim $(MODEL_CONFIG) model --corner tt --samples 30 -j $(MODEL_CORES) --out build/model/sense

@@ -93,3 +93,39 @@ def test_model_table_garbled_fails(tmp_path):
     (tmp_path / "model_table.csv").write_text((CASES / "model_table_garbled.csv").read_text())
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_model_curves(tmp_path)
+
+
+def _supply_log(tmp_path, text):
+    run = tmp_path / "spec" / "supply" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+    return tmp_path
+
+
+def test_supply_figures_known(tmp_path):
+    folder = _supply_log(tmp_path, "idd_ua              =  2.38906e+02\nseq_idd_ua          =  1.15955e+02\n"
+                                   "core_idd_ua         =  1.21104e+02\nvref_ua             =  1.84717e+00\n")
+    figures = datasheet.supply_figures(folder)
+    assert figures["idd_ua"] == pytest.approx(238.906)
+    assert figures["vref_ua"] == pytest.approx(1.84717)
+
+
+def test_supply_figures_missing_fails(tmp_path):
+    folder = _supply_log(tmp_path, "idd_ua = 238.9\nseq_idd_ua = 116.0\ncore_idd_ua = 121.1\n")
+    with pytest.raises(datasheet.DatasheetError, match="vref_ua"):
+        datasheet.supply_figures(folder)
+
+
+def test_area_table_needs_the_array_figures():
+    with pytest.raises(datasheet.DatasheetError, match="rowhdr.area_um2"):
+        datasheet.area_supply_leakage({"written": "2026-12-26"}, {"figures": {"bitcell.area_um2": 9.9}},
+                                      {}, [("retention_leakage", "tt", 0.1, "uA", "")])
+
+
+def test_area_table_takes_the_worst_leakage_in_either_order():
+    report, array = {"written": "2026-12-26"}, {"figures": {"bitcell.area_um2": 9.86, "rowhdr.area_um2": 34.3,
+                                                          "array16x16.area_um2": 2481.8}}
+    supply = {"idd_ua": 238.9, "seq_idd_ua": 116.0, "core_idd_ua": 121.1, "vref_ua": 1.85}
+    rows = [("retention_leakage", "tt", 0.020, "uA", ""), ("retention_leakage", "ff_hot", 0.692, "uA", "")]
+    for order in (rows, rows[::-1]):
+        assert "0.692 uA at ff_hot" in datasheet.area_supply_leakage(report, array, supply, order)

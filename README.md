@@ -161,7 +161,9 @@ moved to 1.08 V and 27 C): per die, its device shifts read from the
 confirmation's own netlist, the model's window of codes where every cell
 reads and writes, the middle of that window, and one confirmation on
 transistors (the die's core writing and reading its three weakest rows; no
-bit in error on any of the 15 dies, runs of 2026-12-26). The process's code
+bit in error on any of the 15 dies, runs of 2026-12-26; 8.8 to 13.3
+minutes a die with ten dies sharing eight cores, 8.1 to 8.6 in the CI run).
+The process's code
 is the middle of the window that its three dies share:
 
 | process | tt | ss | ff | sf | fs |
@@ -201,13 +203,12 @@ mV; CI runs these rows at tt alone.
 ranges allow (ss -40 C at 1.08 and 1.32 V, ff 105 C at 1.08 V, ss against
 res and cap bcs, ff against wcs; corners/crossings.toml); doc/crossings.md
 holds the table with the commands that made it.
-At every crossing (runs of 2026-12-25) every block works and meets its
-rows, except: va_loop gives no figure at ss -40 C 1.32 V and at ss with res
-and cap bcs (its operating point does not converge there; signoff/pending,
-crossing_va_loop), and va_tap_error misses its 3 mV at each crossing where
-it is judged (3.6 to 10.1 mV; R7, out of reach within the fixed topology).
-The table's last section, va_startup on the schematics alone, is a run made
-before the deck's abstol fix (doc/failures.md, entry 31).
+At every crossing (runs of 2026-12-26, on the current design and trim
+table) every block works and meets its rows, except va_tap_error, which
+misses its 3 mV at each crossing (3.6 to 10.1 mV; R7, out of reach within
+the fixed topology). va_loop's operating point is Newton's method alone at
+every crossing (doc/failures.md, entry 49). The table's last section runs
+va_startup on the schematics alone at the same crossings (all met).
 
 ## Set-up and the two commands
 

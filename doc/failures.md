@@ -370,3 +370,9 @@ line says otherwise.
     .nodeset values of cells, string, OTA and columns, written by
     gen_cell_ic.py --op-check, and itl1=1000; Newton's method alone at
     every code and corner, no transient operating point.
+50. **`make model-table` failed after writing its table.** Its signoff sim
+    command took the bench's five mismatch samples as well as the corner's
+    own run, and the samples, in table mode, printed no snm_error_mv and
+    ran past the bench's 20 minutes. Fix: `make model` and `make
+    model-table` run the corner alone (--samples 0); the samples are `make
+    model-agreement`'s.
