@@ -68,6 +68,10 @@ where the figure is the Python model's. (signoff's spec/values.csv marks
 every row of signoff/korva.toml "schematic", since some of each bench's
 cells are schematics; see signoff/pending, values_netlist_label.)
 
+doc/datasheet.md, typed from the same run by `make datasheet`
+(doc/datasheet.py), gives every row at each corner, the pins, the phases, the
+trim table and the main curves (doc/plots/).
+
 | row (bench) | limit | worst | where | range over the corners | netlist | status |
 |---|---|---|---|---|---|---|
 | pattern_tt (pattern): bits in error, whole macro with the sequencer as transistors | 0 | 0 of 256 | tt | - | extracted array | met |

@@ -335,7 +335,8 @@ line says otherwise.
     signoff/korva.toml model --corner fs_hot --samples 0`): latch NMOS
     2.0/0.25, 12.00 mV; 3.0/0.25, 11.59 mV; 2.0/0.25 with the latch PMOS at
     1.0/0.13, 11.47 mV. Fix: latch NMOS 3.0/0.25, the one device pair
-    changed.
+    changed; in the CI run of 2026-12-26, 9.9 to 11.6 mV over the five
+    corners, and the pattern run 0 bits in error at each.
 47. **The model's write margin reads 0 where the transistors write.** In
     `make trim`, cell (13, 1) of ss die 1 fails the model at code 0 with no
     write margin at Va - 40 mV. There the nominal cell writes with no pull
@@ -345,8 +346,8 @@ line says otherwise.
     not additive, and the model has no run of the cell with its six shifts
     together; the procedure's window at ss starts at code 1 and ss takes
     code 8 (signoff/pending, model_write_margin).
-48. **CI failed on the commit that drew the core.** Its signoff/pending had
-    lost the five rows of the sequencer's logic (logic_bench, logic_reset,
+48. **CI failed on the commit that reran mismatch and the crossings.** Its
+    signoff/pending (since the commit before it) had lost the five rows of the sequencer's logic (logic_bench, logic_reset,
     logic_route, logic_setup_slack, logic_hold_slack), whose benches were
     not yet in signoff/korva.toml, so signoff failed those rows rather than
     holding them open. Fix: the benches and their rows land together;
