@@ -200,6 +200,10 @@ foreach code 0 15
   let t = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  * a measure that finds no crossing leaves pm_now at -1000 deg, and the
+  * row fails; a bound of 1000 deg with nothing measured would pass it
+  let pm_now = -1000
+  let ugf_now = 0
   meas ac ugf when tdb=0 fall=1
   meas ac ph find tph at=ugf
   meas ac a_db find tdb at=10
@@ -219,6 +223,9 @@ foreach code 0 15
   reset
   optran 1 0 0 0 5u 0
   tran 10n 15u
+  * likewise: a transient that gives no average leaves both shifts at 1e6
+  let shift_now = 1e6
+  let ishift_now = 1e6
   meas tran va_long avg v(va) from=14u to=15u
   meas tran it_long avg i(vmva) from=14u to=15u
   let shift_now = abs($va_op - 1000*va_long)
