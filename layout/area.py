@@ -15,10 +15,20 @@ walked down to its devices, each counted once per instance:
 
 These are device areas, not drawn areas: spacing, contacts, wells and wiring
 are not in them, so the sum is a lower bound for a block that is not drawn.
-The MIM sits over other blocks (Metal5 to TopMetal1), so the report gives it
-apart as well as in the sum.
 
-Prints one line a block kind ("area.KIND_um2 = N") and area.total_um2. Exits
+The MIM (between Metal5 and TopMetal1) sits over other blocks. The plan's
+floor plan (architecture, Budgets: Area; design review R9) tiles it over every
+block but the sequencer, whose top metals carry the flow's grid; the blocks
+under it are wired at Metal4 and below (the drawn array at Metal3 and below),
+and the MIM that they can't hold goes in a strip of its own:
+
+    under      = drawn + MOS + rppd            (every block but the sequencer)
+    strip      = max(0, MIM - under)
+    floor plan = drawn + MOS + rppd + standard cells + strip
+
+Prints one line a block kind ("area.KIND_um2 = N"), area.total_um2 (every
+area side by side, the MIM included), area.total_without_mim_um2, and
+area.mim_under_um2, area.mim_strip_um2 and area.floorplan_um2. Exits
 non-zero when a netlist or GDS is missing, a subcircuit is not defined, a
 device line lacks its w or l, or a kit cell has no Liberty area.
 """
@@ -137,6 +147,14 @@ def add_up(top, subckts, drawn, cells):
     return totals
 
 
+def floor_plan(totals):
+    """The plan's floor plan: the MIM over every block but the sequencer's cells, the
+    rest of it in a strip of its own. {mim_under, mim_strip, floorplan} in um2."""
+    under = totals["drawn"] + totals["mos"] + totals["rppd"]
+    strip = max(0.0, totals["mim"] - under)
+    return {"mim_under": under, "mim_strip": strip, "floorplan": under + totals["stdcell"] + strip}
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     liberty = None
@@ -165,6 +183,9 @@ def main(argv=None):
         print(f"area.{kind}_um2 = {value:.2f}")
     print(f"area.total_um2 = {sum(totals.values()):.2f}")
     print(f"area.total_without_mim_um2 = {sum(totals.values()) - totals['mim']:.2f}")
+    plan = floor_plan(totals)
+    for name in ("mim_under", "mim_strip", "floorplan"):
+        print(f"area.{name}_um2 = {plan[name]:.2f}")
     return 0
 
 

@@ -174,20 +174,31 @@ def curves_run(workdir, header, netlist, cell, vdd, levels, sens_levels, keep):
 
 def write_control(cell, levels, sens_levels, side):
     """(.control lines, jobs) of the write runs of one side (0: Q written to 0 through
-    BL; 1: Q written to 1 through BLB) at one supply."""
+    BL; 1: Q written to 1 through BLB) at one supply: each a sweep of vsw from
+    level + WRITE_PRE down to 0 (benches/model/cell_write.sp)."""
     jobs, control = [], []
-    source = "vbl" if side == 0 else "vblb"
     for li, level in enumerate(levels):
-        control += [f"alter {name} dc = {_num(level)}" for name in ("vrow", "vbl", "vblb")]
+        control += [f"alter {name} dc = {_num(level)}" for name in ("vrow", "vlev")]
         moved = [(None, 0.0)]
         if level in sens_levels:
             moved += [(device, shift) for device in km.DEVICES for shift in km.SHIFTS_WRITE]
         for device, shift in moved:
             name = f"wm_{li}_{side}_" + ("nom" if device is None else f"{device}_{km.SHIFTS_WRITE.index(shift)}")
             path = cell[device].path("xcell") + "[delvto]" if device else None
-            control += _moved_sweep(path, shift, 0, f"dc {source} {_num(level)} 0 -{_num(km.SWEEP_STEP)}", name)
+            sweep = f"dc vsw {_num(level + km.WRITE_PRE)} 0 -{_num(km.SWEEP_STEP)}"
+            control += _moved_sweep(path, shift, 0, sweep, name)
             jobs.append((name, level, side, device, shift))
     return control, jobs
+
+
+def write_points(sweep, x, level):
+    """The write part of one run: (low bitline, x = Q - QB) where vsw <= level (the
+    points above it bring the cell to its held state)."""
+    sweep, x = np.asarray(sweep, dtype=float), np.asarray(x, dtype=float)
+    keep = sweep <= level + 1e-9
+    if keep.sum() < 2 or not np.any(sweep > level + 1e-9):
+        raise ModelError(f"a write run at {level:.4f} V lacks its approach from above the level or its fall")
+    return sweep[keep], x[keep]
 
 
 def write_read(workdir, jobs, levels, sens_levels, keep=True):
@@ -196,8 +207,8 @@ def write_read(workdir, jobs, levels, sens_levels, keep=True):
     for name, level, side, device, shift in jobs:
         path = Path(workdir) / f"{name}.dat"
         data = sim.table(path, ("q", "qb"), min_points=2)
-        bitline = next(iter(data.values()))
-        margin[(level, side, device, shift)] = km.flip_point(bitline, data["q"] - data["qb"], level, -1 if side == 0 else +1)
+        bitline, x = write_points(next(iter(data.values())), data["q"] - data["qb"], level)
+        margin[(level, side, device, shift)] = km.flip_point(bitline, x, level, -1 if side == 0 else +1)
         if not keep:
             path.unlink()
     write, sens = {}, {}
@@ -218,7 +229,8 @@ def write_run(workdir, header, netlist, cell, vdd, levels, sens_levels, keep):
         control, some = write_control(cell, levels, sens_levels, side)
         held = {"qset": 0.8, "qbset": 0.0} if side == 0 else {"qset": 0.0, "qbset": 0.8}
         sim.run(workdir, f"write_{vdd:g}_{side}",
-                _compose(header, netlist, _deck("cell_write", vsup=vdd, **held), "\n".join(control)))
+                _compose(header, netlist, _deck("cell_write", vsup=vdd, side=side, wpre=km.WRITE_PRE, **held),
+                         "\n".join(control)))
         jobs += some
     return write_read(workdir, jobs, levels, sens_levels, keep)
 

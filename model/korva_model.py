@@ -32,11 +32,24 @@ Cell (devices PD1, PU1, PG1 on the Q side, PD2, PU2, PG2 on the QB side)
         SNM         = min over V_b of min(SNM_0, SNM_1)
     Write margin (write bias: VROW = high bitline = V_b, WL = VDD), as the
     write_margin bench defines it: the highest low-bitline voltage that still
-    flips the cell, from a DC run of the whole cell that follows the old state
-    down (the margin's own sensitivity to each device, not the curves'):
-        WM_0(s)     = WM_0(0) + sum_k dWM_0,k(s_k)    (Q written to 0 through BL)
-        WM_1(s)     = WM_1(0) + sum_k dWM_1,k(s_k)    (Q written to 1 through BLB)
-        WM          = min over V_b of min(WM_0, WM_1), each at most V_b
+    flips the cell, from a DC run of the whole cell that brings it to the bias
+    along its old state and follows that state down (the margin's own
+    sensitivity to each device, not the curves'). With both bitlines at V_b
+    the cell sits near the edge of bistability, where one net imbalance of its
+    six devices sets the margin: a small shift that favours the old state
+    drops it by 100 mV and more, one that favours the new state leaves it at
+    V_b, and the drops of several devices do not add (doc/failures.md,
+    entry 51). Each side's margin is a function of that imbalance, read off
+    the device with the widest response (the reference, r), each other
+    device's shift scaled onto the reference's:
+        a           = sum_k g_k s_k             (V of the reference's delvto)
+        WM_j(s)     = WM_j(0) + dWM_j,r(a)      (j = 0: Q written to 0 through
+                                                 BL; 1: Q written to 1 through BLB)
+        g_k         = argmin_g sum_i (dWM_j,k(s_i) - dWM_j,r(g s_i))^2
+                      over the shifts s_i of the runs (g_r = 1), dWM_j,r
+                      quadratic through the nearest three of the runs and 0,
+                      as every response here
+        WM          = min over V_b of min(WM_0, WM_1), each within 0 and V_b
     Hold SNM (WL = 0, VROW = BL = BLB = V_b): the nominal cell's, printed.
 
 Mismatch
@@ -95,6 +108,9 @@ CHARGE_DEVICES = ("PG2", "PU2")     # data 0: BLB rises from QB through the othe
 CODES = tuple(range(16))
 BUSY_DROP = 0.040        # V: Va under traffic, below idle (R1)
 SWEEP_STEP = 1e-3        # V: the curves' sweep step, as snm_read's
+WRITE_PRE = 0.2          # V: a write run's approach, the other bitline rising from 0 to the level
+WRITE_SCALE_SPAN = 4.0   # the largest |g| of a device's shift on the reference's (write margin)
+WRITE_SCALE_STEP = 0.005 # the step of g's fit
 GRID_STEP = 0.5e-3       # V: the diagonal grid the curves are kept on
 SHIFTS_READ = (-0.16, -0.08, -0.04, -0.02, 0.02, 0.04, 0.08, 0.16)  # V of delvto, curves
 SHIFTS_WRITE = (-0.20, -0.075, -0.025, 0.025, 0.075, 0.20)          # V of delvto, write and current
@@ -227,6 +243,65 @@ def flip_point(bitline, x, level, new_sign):
     return float(bitline[i - 1] + share * (bitline[i] - bitline[i - 1]))
 
 
+def shift_responses(grid, table, s):
+    """shift_response of a table of numbers (one a shift) at each shift of the array s."""
+    grid = np.concatenate([np.asarray(grid, dtype=float), [0.0]])
+    values = np.concatenate([np.asarray(table, dtype=float), [0.0]])
+    order = np.argsort(grid)
+    grid, values = grid[order], values[order]
+    if len(grid) < 3 or np.any(np.diff(grid) <= 0) or not np.all(np.isfinite(values)):
+        raise ModelError("a response needs two or more distinct shifts besides 0 and finite values")
+    s = np.asarray(s, dtype=float)
+    flat = s.reshape(-1)
+    nearest = np.sort(np.argsort(np.abs(grid[None, :] - flat[:, None]), axis=1, kind="stable")[:, :3], axis=1)
+    out = np.zeros(len(flat))
+    for i in range(3):
+        weight = np.ones(len(flat))
+        for j in range(3):
+            if j != i:
+                weight *= (flat - grid[nearest[:, j]]) / (grid[nearest[:, i]] - grid[nearest[:, j]])
+        out += weight * values[nearest[:, i]]
+    low, high = flat <= grid[0], flat >= grid[-1]
+    out[low] = values[0] + (flat[low] - grid[0]) * (values[1] - values[0]) / (grid[1] - grid[0])
+    out[high] = values[-1] + (flat[high] - grid[-1]) * (values[-1] - values[-2]) / (grid[-1] - grid[-2])
+    return out.reshape(s.shape)
+
+
+def write_imbalance(by_device, side, span=WRITE_SCALE_SPAN, step=WRITE_SCALE_STEP):
+    """(grid, the reference's responses, {device: g}) of one side's write margin at one
+    level: the reference is the device whose responses span the widest range (with 0),
+    and each device's g the scale that maps its responses onto the reference's,
+    least squares over the grid, from -span to span in steps of step (of equal fits,
+    the smallest |g|: a device with no response takes 0). by_device: {device: (shifts, rows: one a side)}."""
+    grid = None
+    tables = {}
+    for device in DEVICES:
+        if device not in by_device:
+            raise ModelError(f"no write runs of {device}")
+        shifts, rows = by_device[device]
+        shifts, row = np.asarray(shifts, dtype=float), np.asarray(rows, dtype=float)[side]
+        if grid is None:
+            grid = shifts
+        if shifts.shape != grid.shape or np.any(shifts != grid) or row.shape != grid.shape:
+            raise ModelError("the write runs of the six devices must share one grid of shifts")
+        if not np.all(np.isfinite(row)):
+            raise ModelError(f"a write response of {device} is not finite")
+        tables[device] = row
+    ranges = {device: np.ptp(np.concatenate([tables[device], [0.0]])) for device in DEVICES}
+    reference = max(DEVICES, key=lambda device: (ranges[device], -DEVICES.index(device)))
+    count = int(round(span / step))
+    candidates = np.array([0.0] + [sign * i * step for i in range(1, count + 1) for sign in (1, -1)])
+    mapped = shift_responses(grid, tables[reference], np.outer(candidates, grid))
+    scales = {}
+    for device in DEVICES:
+        if device == reference:
+            scales[device] = 1.0
+            continue
+        misfit = ((mapped - tables[device][None, :]) ** 2).sum(axis=1)
+        scales[device] = float(candidates[int(np.argmin(misfit))])
+    return grid, tables[reference], scales
+
+
 def bitline_swing(volts, current, c_bl, t):
     """The bitline's voltage after t from volts[0], moving along volts with the current
     (A, positive towards the end of volts) into c_bl: t(V) = C_BL * integral dV / I."""
@@ -324,6 +399,7 @@ class Model:
         self.cal = cal
         self.cell = cal["cell"]          # {role: (kind, W um, L um)}
         self.supplies = cal["supplies"]  # {vdd key: {...}}
+        self._imbalance = {}             # {(vdd key, level, side): write_imbalance(...)}
 
     # ---- inputs
     def supply(self, vdd):
@@ -418,14 +494,16 @@ class Model:
             if _key(level) not in nominal:
                 raise ModelError(f"no write runs at the level {level:.4f} V")
             sides = list(nominal[_key(level)])
-            moved = [device for device in DEVICES if shifts[device] != 0.0]
-            if moved:
+            if any(shifts[device] != 0.0 for device in DEVICES):
                 sens = self._part(supply, "write_sens", vdd)
                 for known, weight in level_weights(list(sens), _key(level)):
-                    for device in moved:
-                        shift_grid, table = sens[known][device]
-                        for side in (0, 1):
-                            sides[side] += weight * shift_response(shift_grid, table[side], shifts[device])
+                    for side in (0, 1):
+                        cached = (_key(vdd), known, side)
+                        if cached not in self._imbalance:
+                            self._imbalance[cached] = write_imbalance(sens[known], side)
+                        grid, reference, scales = self._imbalance[cached]
+                        a = sum(scales[device] * shifts[device] for device in DEVICES)
+                        sides[side] += weight * shift_response(grid, reference, a)
             out[name] = tuple(min(level, max(0.0, value)) for value in sides)
         return out
 

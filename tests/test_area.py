@@ -43,6 +43,19 @@ def test_known_answer(tmp_path, capsys):
     assert got["area.stdcell_um2"] == pytest.approx(5.4432, abs=0.01)
     assert got["area.total_um2"] == pytest.approx(126.4432, abs=0.01)
     assert got["area.total_without_mim_um2"] == pytest.approx(26.4432, abs=0.01)
+    # the floor plan: 21 um2 of blocks under the MIM's 100, a strip of 79
+    assert got["area.mim_under_um2"] == pytest.approx(21.0)
+    assert got["area.mim_strip_um2"] == pytest.approx(79.0)
+    assert got["area.floorplan_um2"] == pytest.approx(105.4432, abs=0.01)
+
+
+def test_floor_plan_mim_covered_and_not():
+    # a MIM smaller than the blocks under it adds nothing; a larger one adds its excess,
+    # and the sequencer's cells never hold it
+    small = area.floor_plan({"drawn": 30.0, "mos": 10.0, "rppd": 5.0, "mim": 40.0, "stdcell": 100.0})
+    assert small == pytest.approx({"mim_under": 45.0, "mim_strip": 0.0, "floorplan": 145.0})
+    large = area.floor_plan({"drawn": 30.0, "mos": 10.0, "rppd": 5.0, "mim": 60.0, "stdcell": 100.0})
+    assert large == pytest.approx({"mim_under": 45.0, "mim_strip": 15.0, "floorplan": 160.0})
 
 
 def test_drawn_area_not_swapped_with_devices(tmp_path, capsys):

@@ -222,6 +222,93 @@ def test_flip_point_both_directions_and_a_rising_bitline_fails():
         km.flip_point(bitline[::-1], x[::-1], 0.8, -1)
 
 
+def test_write_run_without_its_approach_fails():
+    jobs = [job for side in (0, 1) for job in calibration.write_control(None, [0.8], [], side)[1]]
+    with pytest.raises(ModelError, match="approach"):
+        calibration.write_read(CASES / "model_write_no_approach", jobs, [0.8], [])
+
+
+def step_drop(s, depth=0.1, knee=0.025):
+    """A drop of the margin that saturates: 0 for s <= 0, -depth from s = knee on."""
+    return -depth * np.clip(np.asarray(s, dtype=float) / knee, 0.0, 1.0)
+
+
+def write_sens(tables):
+    grid = np.array(km.SHIFTS_WRITE)
+    rows = {device: (grid, np.array([np.zeros(len(grid)), np.zeros(len(grid))])) for device in km.DEVICES}
+    for device, table in tables.items():
+        rows[device] = (grid, np.array([table, np.zeros(len(grid))]))
+    return rows
+
+
+def test_write_imbalance_known_scales_and_reference():
+    grid = np.array(km.SHIFTS_WRITE)
+    line = lambda s: -2.0 * np.asarray(s, dtype=float)  # 2 mV of margin a mV of shift
+    sens = write_sens({"PG1": line(2.0 * grid), "PD2": line(0.5 * grid), "PD1": line(-0.25 * grid)})
+    got_grid, reference, scales = km.write_imbalance(sens, 0)
+    assert list(got_grid) == list(grid)
+    assert list(reference) == pytest.approx(list(line(2.0 * grid)))  # PG1's: the widest
+    assert scales == pytest.approx({"PG1": 1.0, "PD2": 0.25, "PD1": -0.125, "PU1": 0.0, "PU2": 0.0, "PG2": 0.0},
+                                   abs=1e-9)
+    # the other side has no response at all: every scale 0 but the reference's
+    _, _, other = km.write_imbalance(sens, 1)
+    assert sorted(value for value in other.values()) == [0.0] * 5 + [1.0]
+
+
+def test_shift_responses_are_shift_response_at_each_shift():
+    grid = (-0.2, -0.075, -0.025, 0.025, 0.075, 0.2)
+    table = (0.5, 0.16, 0.05, -0.07, -0.2, -0.3)
+    shifts = np.array([-0.3, -0.2, -0.1, -0.03, 0.0, 0.01, 0.05, 0.2, 0.35])
+    many = km.shift_responses(grid, table, shifts)
+    assert list(many) == pytest.approx([km.shift_response(grid, table, s) for s in shifts], abs=1e-12)
+    # a straight line comes back exactly, within the grid and beyond it
+    line = tuple(-2.0 * s for s in grid)
+    assert list(km.shift_responses(grid, line, np.array([[0.05, -0.3]]))[0]) == pytest.approx([-0.1, 0.6])
+    with pytest.raises(ModelError):
+        km.shift_responses(grid, (0.4, 0.15, float("nan"), -0.05, -0.15, -0.4), np.array([0.01]))
+
+
+def imbalance_model(sens):
+    cal = {"cell": {}, "supplies": {km._key(1.08): {"va": {0: 0.8}, "write": {km._key(0.8): (0.6, 0.6),
+                                                                               km._key(0.76): (0.6, 0.6)},
+                                                    "write_sens": {km._key(0.8): sens}}}}
+    return km.Model(cal)
+
+
+@pytest.mark.parametrize("first, second", [("PD1", "PD2"), ("PD2", "PD1")])
+def test_write_margin_takes_the_net_imbalance_not_the_sum_of_drops(first, second):
+    grid = np.array(km.SHIFTS_WRITE)
+    # first's drop comes with a rising shift, second's with a falling one (its scale -1)
+    model = imbalance_model(write_sens({first: step_drop(grid), second: step_drop(-grid)}))
+    # both favour the old state: one imbalance of 50 mV, which the reference's runs at 0,
+    # 25 and 75 mV (0, -100, -100 mV) put at -133.3 mV (quadratic through the three);
+    # the sum of the two drops would be -200 mV
+    sides = model.write_sides(0, 1.08, {first: 0.025, second: -0.025})
+    assert sides["idle"][0] == pytest.approx(0.6 - 0.4 / 3, abs=1e-9)
+    assert sides["idle"][1] == pytest.approx(0.6, abs=1e-9)
+    # one each way: they cancel (the sum of the drops alone would give 0.5)
+    assert model.write_sides(0, 1.08, {first: 0.025, second: 0.025})["idle"][0] == pytest.approx(0.6, abs=1e-9)
+    # one alone: its own run's drop
+    assert model.write_sides(0, 1.08, {second: -0.075})["busy"][0] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_write_imbalance_garbled_runs_fail():
+    grid = np.array(km.SHIFTS_WRITE)
+    sens = write_sens({"PD1": step_drop(grid)})
+    broken = dict(sens)
+    broken["PU2"] = (grid, np.array([np.full(len(grid), np.nan), np.zeros(len(grid))]))
+    with pytest.raises(ModelError, match="not finite"):
+        km.write_imbalance(broken, 0)
+    short = dict(sens)
+    short["PG2"] = (grid[:4], np.zeros((2, 4)))
+    with pytest.raises(ModelError, match="one grid"):
+        km.write_imbalance(short, 0)
+    missing = dict(sens)
+    del missing["PU1"]
+    with pytest.raises(ModelError, match="PU1"):
+        km.write_imbalance(missing, 0)
+
+
 # ---- bitline split ---------------------------------------------------------------------------
 
 def test_bitline_swing_known_answers():

@@ -16,13 +16,17 @@ forced node swept from 0 to the top level in 1 mV steps):
   model_curves_garbled   the same with one line of one table not numbers
   model_curves_missing   the same without the hold bias's curve B
 
-Write runs (wm_0_SIDE_nom.dat, columns q qb against the low bitline, which
-falls from the level 0.8 V in 1 mV steps):
+Write runs (wm_0_SIDE_nom.dat, columns q qb against the swept source vsw,
+which falls in 1 mV steps from the level 0.8 V + 0.2 V, the approach where
+the cell holds its old state, Q - QB = 0.8, then below the level as the low
+bitline):
   model_write    side 0 (Q written to 0): Q - QB = 0.8 - 2 x (0.8 - BL) / 0.5
                  crosses 0 where BL = 0.6 V; side 1 (Q written to 1): already
-                 at the new state at the first point, so its margin is the
-                 level, 0.8 V
+                 at the new state at the first point below the level, so its
+                 margin is the level, 0.8 V
   model_write_never   side 0 never crosses (the cell can't be written): 0
+  model_write_no_approach   model_write's tables without the approach (a run
+                 that starts at the level): must fail
 """
 
 import argparse
@@ -66,9 +70,14 @@ def curves_case():
     return files
 
 
-def write_case(never=False):
-    level = 0.8
+def write_case(never=False, approach=True):
+    level, pre = 0.8, 0.2
     rows0, rows1 = [], []
+    if approach:
+        for i in range(int(round(pre / STEP))):
+            vsw = level + pre - i * STEP
+            rows0.append((vsw, 0.8, 0.0))
+            rows1.append((vsw, 0.0, 0.8))
     n = int(round(level / STEP))
     for i in range(n + 1):
         bl = level - i * STEP
@@ -92,6 +101,7 @@ def cases():
     out["model_curves_missing"] = missing
     out["model_write"] = write_case()
     out["model_write_never"] = write_case(never=True)
+    out["model_write_no_approach"] = write_case(approach=False)
     return out
 
 

@@ -345,7 +345,8 @@ line says otherwise.
     drops. Not fixed: a shift's response on the far side of that step is
     not additive, and the model has no run of the cell with its six shifts
     together; the procedure's window at ss starts at code 1 and ss takes
-    code 8 (signoff/pending, model_write_margin).
+    code 8 (signoff/pending, model_write_margin). Its causes and fix:
+    entry 51.
 48. **CI failed on the commit that reran mismatch and the crossings.** Its
     signoff/pending (since the commit before it) had lost the five rows of the sequencer's logic (logic_bench, logic_reset,
     logic_route, logic_setup_slack, logic_hold_slack), whose benches were
@@ -377,3 +378,28 @@ line says otherwise.
     ran past the bench's 20 minutes. Fix: `make model` and `make
     model-table` run the corner alone (--samples 0); the samples are `make
     model-agreement`'s.
+51. **The model added drops that do not add.** At tt, code 7, Va - 40 mV,
+    the nominal cell with both bitlines at the level has one state, Q = QB
+    = 540 mV, so its margin is the level (774.1 mV), and one device's shift
+    either leaves it there or makes the cell bistable, a drop of 128 to
+    323 mV. The model added up to four such drops (tt dies 324 to 629 mV
+    against the transistors' 547 to 634 mV; cell (13, 1) of ss die 1 at 0
+    in `make trim`, entry 47). Fix: the six shifts enter through one net
+    imbalance read off the device with the widest response
+    (model/korva_model.py, write_imbalance): 25 dies within 2.1 to 71.2 mV
+    of the transistors (doc/attempts/model_write_margin_1.md to _3.md).
+    With it, each write run now brings the cell to the bias along its old
+    state (the other bitline rises from 0 to the level before the low one
+    falls; benches/model/cell_write.sp), as write_margin's transient does
+    from its .ic, since a .nodeset alone may leave a symmetric bistable
+    cell on its metastable point; at tt it moved the nominal margins by
+    0.4 mV at most.
+52. **The write_margin bench's ramp lags the static flip near the edge of
+    bistability.** At ss_cold without mismatch (code 8) the bench reads
+    561.1 mV at Va - 40 mV, the model's DC runs 597.5 mV. With the bench's
+    ramps ten times slower it reads 588.3 mV (idle: 526.5, 534.4 and the
+    model's 535.5 mV), and the cell held at 580 mV flips within 0.1 us:
+    near its fold the cell moves slowly, and BL falls about 0.2 mV/ns. Not
+    changed: the bench reads low, on the safe side of write_margin_3sigma
+    (met by hundreds of mV), and a ramp ten times slower takes ten times
+    the run; the model's die-by-die comparison carries this lag.
