@@ -64,21 +64,23 @@ sagged 43.9 mV at fs_hot; 120/2.5 on 100 tail units, built: va_busy sags 37.1 mV
 with the string and reservoir, an operating point each) gave a sigma of 0.31 mV for Va - tap
 at codes 0 and 15 (limit 3 mV).} 400 -260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Mt[99:0] l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Mt[97:0] l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=nb}
 C {lab_pin.sym} 320 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l20 lab=VSS}
-T {Mt: the tail, 100 repeated units of 2/4 um, each a copy of Mr. Simulated (va_loop, code 0,
-schematic): 87.6 uA at tt, 71.8 at ss_cold, 81.1 at sf_cold, 94.2 at fs_hot, 106.3 at ff_hot.
-The tail must stay at or above 55 uA at every corner, 4x the busy load (R1); ss_cold, where
-rppd's wcs (+10%) and the colder Vgs lower the reference to 0.71 uA, needed 82 units for that.
-100 units buy the input pair's gm that va_busy_drop needs (see M1, M2). L = 4 um keeps the
-mirror ratio within 6% as the tail node moves over the codes. 100 x 8 um2 of gate on nb with
-Rb's 1.1 MOhm settle the tail in about 1 to 2 us after VREF arrives (va_startup: ready in
-2.3 us at most).} 400 -60 0 0 0.2 0.2 {}
+T {Mt: the tail, 98 repeated units of 1.5/3 um, each a copy of Mr. Operating point of va_gen alone
+(schematic, VREF through 5 kOhm, code 0): 85.3 uA at tt, 69.2 at ss_cold, 78.5 at sf_cold, 91.9 at
+fs_hot, 103.7 at ff_hot (va_loop at ff_hot: 104.1); code 15 adds 4 to 6% as the tail node rises.
+The tail must stay at or above 55 uA at every corner, 4x the busy load (R1). 98 units buy the
+input pair's gm that va_busy_drop needs (see M1, M2), 2% below the former 100 units of 2/4 um,
+which keeps Va - tap at or under its former figure at every corner (doc/attempts/ota_area_2.md).
+At Mr's current density the tail's gate area is about 98 times Mr's, so the unit's length sets it:
+L = 3 um, 441 um2 against 800 at 2/4 um. Mr's own mismatch, 3.9 mV um / sqrt(4.5 um2) = 1.8 mV,
+moves the tail about 7% (one sigma, weak inversion at -40 C; 5% at 2/4 um). Rb's 1.1 MOhm into
+98 x 4.5 um2 of gate settles the tail within the supply ramp (va_startup: ready in 2.0 us at most).} 400 -60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l21 lab=nb}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=nb}
 C {lab_pin.sym} 20 30 0 0 {name=l23 lab=VSS}
@@ -86,9 +88,10 @@ C {lab_pin.sym} 20 0 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=Rb[21:0] w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -30 0 0 {name=l25 lab=VREF,rb[20:0]}
 C {lab_pin.sym} -200 30 0 0 {name=l26 lab=rb[20:0],nb}
-T {Mr: the reference diode, 2/4 um, weak inversion at 0.82 uA (Vgs 0.30 V tt): a low Vgs
-keeps the reference current (VREF - Vgs) / Rb steady against the threshold's corners;
-8 um2 keeps its own mismatch near 4% of the tail. Rb: 22 repeated rppd units of
-0.5/97 um (about 50 kOhm each, 1.1 MOhm): 0.82 uA at tt, 0.96 uA at ff_hot (res bcs,
-lowest Vgs), 0.71 uA at ss_cold (res wcs). Tail and reference together draw about 88 uA
-at tt, above the budget's 62 uA: the tail is sized for gm under traffic (R1), see Mt.} -640 80 0 0 0.2 0.2 {}
+T {Mr: the reference diode, 1.5/3 um, weak inversion at 0.82 uA: a low Vgs keeps the reference
+current (VREF - Vgs) / Rb steady against the threshold's corners. Rb: 22 repeated rppd units of
+0.5/97 um (about 50 kOhm each, 1.1 MOhm): 0.82 uA at tt, 0.96 uA at ff_hot (res bcs, lowest Vgs),
+0.70 uA at ss_cold (res wcs). VREF feeds a bias reference of at most 1 uA (R8), so Rb may not
+shrink: 6 units (3.0 uA) cut 776 um2 and were dropped (doc/attempts/ota_area_1.md). Tail and
+reference together draw about 86 uA at tt, above the budget's 62 uA: the tail is sized for gm
+under traffic (R1), see Mt.} -640 80 0 0 0.2 0.2 {}
