@@ -16,26 +16,30 @@ C {ipin.sym} -600 -380 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -600 -340 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=1.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=1.2u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=d1}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=d1}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M4 l=1.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M4 l=1.2u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=d1}
 C {lab_pin.sym} 320 -370 0 0 {name=l7 lab=OUT}
 C {lab_pin.sym} 320 -400 0 0 {name=l8 lab=VDD}
-T {M3, M4: 400/1.5 um (40 fingers of 10 um), W/L 267, weak inversion. M3's source-gate drop sets
+T {M3, M4: 400/1.2 um (40 fingers of 10 um), W/L 333, weak inversion. M3's source-gate drop sets
 M1's drain, d1 = VDD - Vsg3, and two corners pull it opposite ways. At fs_hot, code 15, 1.08 V the
-pair below leaves the tail node at 0.62 V, and M1 needs d1 above it to stay saturated: d1 is
-0.73 V there and Va - tap -14 mV (R7). At ff_hot, 1.32 V, the gap d1 - Va (0.2 to 0.3 V) that
-M1 sees and M2 does not lifts Va above its tap through the NMOS output conductance, and va_startup
-must find Va within 10 mV of the tap there. A wider mirror raises d1: 640/0.5 gave -6.8 mV at
-fs_hot but +15.7 mV at ff_hot (with a 160/1 pair; va_startup missed), 320/1.5 -14.3 and +9.0 mV
-(100/2.5 pair), 400/1.5 here -14.1 and +8.3 mV (va_startup, code 7). M4's saturation voltage,
-about 4 U_T, fits the 0.18 V left above Va = 0.90 V at VDD = 1.08 V. Mismatch:
-2.2 mV um / sqrt(600 um2) = 0.09 mV each.} 400 -480 0 0 0.2 0.2 {}
+pair below leaves the tail node at 0.62 V, and M1 needs d1 above it to stay saturated: the gap
+Va - d1 that M1 sees and M2 does not pulls Va below its tap there (R7). At ff_hot, 1.32 V, the gap
+d1 - Va (0.2 to 0.3 V) lifts Va above its tap through the output conductances, and va_startup
+must find Va within 10 mV of the tap there. A wider W/L raises d1 and a shorter L adds M3's and
+M4's own conductance, so the length and width go together. Tried (schematic): 640/0.5 gave
+-6.8 mV at fs_hot but +15.7 mV at ff_hot (160/1 pair; va_startup missed), 320/1.5 -14.3 and
++9.0 mV (100/2.5 pair), 400/1.5 -14.3 and +8.5 mV (va_startup, code 7); here 400/1.2, 960 um2
+against 1,200: -12.1 mV at fs_hot, +9.1 mV at ff_hot (doc/attempts/ota_area_3.md). On operating
+points of va_gen alone, 336/1.2 (W/L 280) left ss_cold worse than before, and 400/1 and 360/1
+read 9.9 and 9.7 mV in va_startup's ff_hot case (the bench about 0.5 mV lower), too near 10 mV.
+M4's saturation voltage, about 4 U_T, fits the 0.18 V left above Va = 0.90 V at VDD = 1.08 V.
+Mismatch: 2.2 mV um / sqrt(480 um2) = 0.10 mV each.} 400 -480 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=2.5u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l9 lab=d1}
