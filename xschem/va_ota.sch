@@ -75,14 +75,15 @@ C {lab_pin.sym} 320 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l20 lab=VSS}
 T {Mt: the tail, 98 repeated units of 1.5/3 um, each a copy of Mr. Operating point of va_gen alone
 (schematic, VREF through 5 kOhm, code 0): 85.3 uA at tt, 69.2 at ss_cold, 78.5 at sf_cold, 91.9 at
-fs_hot, 103.7 at ff_hot (va_loop at ff_hot: 104.1); code 15 adds 4 to 6% as the tail node rises.
+fs_hot, 103.7 at ff_hot (va_loop: 69.2 at ss_cold, 104.1 at ff_hot); code 15 adds 4 to 6%
+as the tail node rises.
 The tail must stay at or above 55 uA at every corner, 4x the busy load (R1). 98 units buy the
-input pair's gm that va_busy_drop needs (see M1, M2), 2% below the former 100 units of 2/4 um,
+input pair's gm that va_busy_drop needs (see M1, M2), 2 to 3% below the former 100 units of 2/4 um,
 which keeps Va - tap at or under its former figure at every corner (doc/attempts/ota_area_2.md).
 At Mr's current density the tail's gate area is about 98 times Mr's, so the unit's length sets it:
 L = 3 um, 441 um2 against 800 at 2/4 um. Mr's own mismatch, 3.9 mV um / sqrt(4.5 um2) = 1.8 mV,
 moves the tail about 7% (one sigma, weak inversion at -40 C; 5% at 2/4 um). Rb's 1.1 MOhm into
-98 x 4.5 um2 of gate settles the tail within the supply ramp (va_startup: ready in 2.0 us at most).} 400 -60 0 0 0.2 0.2 {}
+98 x 4.5 um2 of gate: va_startup ready in 2.0 us at most (2.3 us with the former 800 um2).} 400 -60 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l21 lab=nb}
