@@ -46,9 +46,9 @@ puts "korva_sta unrouted_nets $open"
 set kept 0
 foreach {name master} {u_cg_acc sg13g2_lgcp_1 u_cg_din sg13g2_lgcp_1
                        u_dly_boost1 sg13g2_dlygate4sd3_1 u_dly_boost2 sg13g2_dlygate4sd3_1
-                       u_dly_pre_n sg13g2_dlygate4sd3_1 u_drv_pre_n sg13g2_buf_4
-                       u_drv_boost sg13g2_buf_4 u_drv_wl sg13g2_buf_4 u_drv_wr sg13g2_buf_4
-                       u_drv_sae sg13g2_buf_8} {
+                       u_dly_pre_n sg13g2_dlygate4sd3_1 u_drv_pre_n sg13g2_buf_2
+                       u_drv_boost sg13g2_buf_2 u_drv_wl sg13g2_buf_2 u_drv_wr sg13g2_buf_2
+                       u_drv_sae sg13g2_buf_4} {
   set inst [[ord::get_db_block] findInst $name]
   if { $inst != "NULL" && [[$inst getMaster] getName] == $master } { incr kept }
 }

@@ -21,7 +21,7 @@
 // WR_EN and BOOST_EN are low; READY is high.
 //
 // The five controls each drive 16 loads plus wire and leave through kit
-// buffers sized for edges under 0.3 ns (see the output drivers below).
+// buffers (see the output drivers below).
 module korva_seq (
     input  logic        CLK,
     input  logic        RST_N,
@@ -140,14 +140,15 @@ module korva_seq (
   sg13g2_dlygate4sd3_1 u_dly_pre_n  (.X(pre_n_d),  .A(pre_n_q));
 
   // Drivers sized for the core's loads (16 columns or 16 row drivers, and
-  // about 150 um of wire): PRE_N ~65 fF, WR_EN ~70 fF, WL_EN and BOOST_EN
-  // ~50 fF (row decoder and its route) take buf_4 (Liberty, typical: ~0.11 ns
-  // transition into 94 fF, under 0.3 ns at the slow corner); SAE ~95 fF, whose
-  // edge starts the sense amplifiers' race, takes buf_8 (~0.1 ns into 190 fF).
-  sg13g2_buf_4 u_drv_pre_n (.X(PRE_N),    .A(pre_n_d));
-  sg13g2_buf_4 u_drv_boost (.X(BOOST_EN), .A(boost_d));
-  sg13g2_buf_4 u_drv_wl    (.X(WL_EN),    .A(wl_q));
-  sg13g2_buf_4 u_drv_wr    (.X(WR_EN),    .A(wr_q));
-  sg13g2_buf_8 u_drv_sae   (.X(SAE),      .A(sae_q));
+  // about 150 um of wire): PRE_N, WR_EN, WL_EN and BOOST_EN take buf_2,
+  // half buf_4's internal energy an edge; SAE, whose edge starts the sense
+  // amplifiers' race, takes buf_4. At ff_hot the slowest 10-90% edge is
+  // WR_EN rising, 0.21 ns (seq_phases, ctl_edge_ns). A buf_2 on PRE_N also
+  // keeps SAE's fall ahead of PRE_N's as buf_4 on SAE delays it.
+  sg13g2_buf_2 u_drv_pre_n (.X(PRE_N),    .A(pre_n_d));
+  sg13g2_buf_2 u_drv_boost (.X(BOOST_EN), .A(boost_d));
+  sg13g2_buf_2 u_drv_wl    (.X(WL_EN),    .A(wl_q));
+  sg13g2_buf_2 u_drv_wr    (.X(WR_EN),    .A(wr_q));
+  sg13g2_buf_4 u_drv_sae   (.X(SAE),      .A(sae_q));
 
 endmodule
