@@ -13,12 +13,12 @@
 //
 // REQ, WE, ADDR and DIN are sampled on the rising edge that starts P1, when
 // READY is high (in P4 and when idle), so an access every four clocks runs
-// back to back. The phase counter, the busy flag and the five control flops
-// are the only flops on the free-running clock (8). ADDR and the stored WE
-// load once per access and DIN only on writes, each bank through a kit
-// latch-based clock gate (sg13g2_lgcp_1). Every flop takes the asynchronous
-// reset RST_N: in reset the precharge is on (PRE_N low) and WL_EN, SAE,
-// WR_EN and BOOST_EN are low; READY is high.
+// back to back. The phase counter (two flops, in Gray code), the busy flag
+// and the five control flops are the only flops on the free-running clock
+// (8). ADDR and the stored WE load once per access and DIN only on writes,
+// each bank through a kit latch-based clock gate (sg13g2_lgcp_1). Every flop
+// takes the asynchronous reset RST_N: in reset the precharge is on (PRE_N
+// low) and WL_EN, SAE, WR_EN and BOOST_EN are low; READY is high.
 //
 // The five controls each drive 16 loads plus wire and leave through kit
 // buffers (see the output drivers below).
@@ -40,8 +40,13 @@ module korva_seq (
 );
 
   // ---- phase state: ph counts P1..P4 as 0..3 while busy ----------------
-  logic [1:0] ph;
+  // The state flops hold the phase in Gray code (P1 00, P2 01, P3 11, P4 10),
+  // so that one of them toggles at each edge of an access (binary toggles
+  // six times in four edges) and each phase decodes from two bits. It is 00
+  // when idle, and P4 returns to 00, so a new access needs no reset of it.
+  logic [1:0] g;
   logic       busy;
+  wire  [1:0] ph = {g[1], g[1] ^ g[0]};
 
   assign READY = !busy || (ph == 2'd3);
   wire start = READY && REQ;   // this rising edge starts P1 of an access
@@ -49,13 +54,10 @@ module korva_seq (
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       busy <= 1'b0;
-      ph   <= 2'd0;
-    end else if (start) begin
-      busy <= 1'b1;
-      ph   <= 2'd0;
-    end else if (busy) begin
-      busy <= (ph != 2'd3);
-      ph   <= ph + 2'd1;
+      g    <= 2'b00;
+    end else begin
+      busy <= start || !READY;                // starts, or runs on to P4
+      g    <= busy ? {g[0], !g[1]} : 2'b00;   // next phase; P4 to 00 (P1)
     end
   end
 
