@@ -2,7 +2,7 @@
 *
 * The core (va_gen, rowdec, array16x16, 16 columns, as korva_core) reads word 15
 * with the sequencer's read phases, driven from sources through kit buffers
-* (sg13g2_buf_8, as strong as the sequencer's output buffers):
+* (sg13g2_buf_8, stronger than the sequencer's own: buf_2, buf_4 on SAE):
 *   access start t0 = 10 ns; BOOST_EN t0 to t0+15; PRE_N high t0+2.5 to
 *   t0+17.5; WL_EN t0+5 to t0+10; SAE t0+12.5 to t0+17.5; ADDR = 15.
 * Row 15 holds b mod 2 in column b (both data values); every other row holds
