@@ -43,7 +43,8 @@ module korva_seq (
   // The state flops hold the phase in Gray code (P1 00, P2 01, P3 11, P4 10),
   // so that one of them toggles at each edge of an access (binary toggles
   // six times in four edges) and each phase decodes from two bits. It is 00
-  // when idle, and P4 returns to 00, so a new access needs no reset of it.
+  // when idle and steps from P4 to 00, so an access, which starts only from
+  // idle or P4, finds it at P1 without a term of start.
   logic [1:0] g;
   logic       busy;
   wire  [1:0] ph = {g[1], g[1] ^ g[0]};
@@ -56,7 +57,7 @@ module korva_seq (
       busy <= 1'b0;
       g    <= 2'b00;
     end else begin
-      busy <= start || !READY;                // starts, or runs on to P4
+      busy <= start || !READY;                // starts, or is in P1..P3
       g    <= busy ? {g[0], !g[1]} : 2'b00;   // next phase; P4 to 00 (P1)
     end
   end
