@@ -147,9 +147,10 @@ module korva_seq (
   // half buf_4's internal energy an edge; SAE, whose edge starts the sense
   // amplifiers' race, takes buf_4. The slowest 10-90% edge is WR_EN rising
   // (about 95 fF, from the charge it draws in the supply bench), 0.21 ns at
-  // ff_hot and 0.37 ns at ss_cold, and its pairs hold by 1.8 ns or more; SAE
-  // is at 10% 0.22 ns (ff_hot) and 0.32 ns (ss_cold) before PRE_N falls
-  // through 90% (seq_phases, schematic, 2026-12-26).
+  // ff_hot and 0.37 ns at ss_cold and fs_hot, and its pairs hold by 1.78 ns
+  // or more; SAE is at 10% 0.22 ns (ff_hot) to 0.36 ns (fs_hot) before PRE_N
+  // falls through 90% (seq_phases at the five corners, schematic,
+  // 2026-12-26).
   sg13g2_buf_2 u_drv_pre_n (.X(PRE_N),    .A(pre_n_d));
   sg13g2_buf_2 u_drv_boost (.X(BOOST_EN), .A(boost_d));
   sg13g2_buf_2 u_drv_wl    (.X(WL_EN),    .A(wl_q));

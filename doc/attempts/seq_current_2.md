@@ -33,6 +33,11 @@ Runs (schematic, kit cells):
 - `signoff sim signoff/korva.toml seq_phases --corner tt`: phase_errors 0
   of 53 checks; pair_margin_ns 0.241 (0.276 before, signoff/korva.toml);
   ctl_edge_ns 0.272; boost_glitch_v 0.33 mV.
+- `signoff sim signoff/korva.toml seq_phases --corner sf_cold`: phase_errors
+  0; pair_margin_ns 0.256 (0.288 before); ctl_edge_ns 0.260.
+- `signoff sim signoff/korva.toml seq_phases --corner fs_hot`: phase_errors
+  0; pair_margin_ns 0.356 (0.378 before); ctl_edge_ns 0.373 (WR_EN rising;
+  its pairs hold by 1.79 ns or more).
 - `make test`: 479 passed.
 - `signoff sim signoff/korva.toml pattern --corner tt`: errors 0 of 256
   bits (16 writes, 16 reads), wl_errors 0, vrow_errors 0, start_errors 0;
