@@ -13,15 +13,15 @@
 //
 // REQ, WE, ADDR and DIN are sampled on the rising edge that starts P1, when
 // READY is high (in P4 and when idle), so an access every four clocks runs
-// back to back. The phase counter, the busy flag and the five control flops
-// are the only flops on the free-running clock (8). ADDR and the stored WE
-// load once per access and DIN only on writes, each bank through a kit
-// latch-based clock gate (sg13g2_lgcp_1). Every flop takes the asynchronous
-// reset RST_N: in reset the precharge is on (PRE_N low) and WL_EN, SAE,
-// WR_EN and BOOST_EN are low; READY is high.
+// back to back. The phase counter (two flops, in Gray code), the busy flag
+// and the five control flops are the only flops on the free-running clock
+// (8). ADDR and the stored WE load once per access and DIN only on writes,
+// each bank through a kit latch-based clock gate (sg13g2_lgcp_1). Every flop
+// takes the asynchronous reset RST_N: in reset the precharge is on (PRE_N
+// low) and WL_EN, SAE, WR_EN and BOOST_EN are low; READY is high.
 //
 // The five controls each drive 16 loads plus wire and leave through kit
-// buffers sized for edges under 0.3 ns (see the output drivers below).
+// buffers (see the output drivers below).
 module korva_seq (
     input  logic        CLK,
     input  logic        RST_N,
@@ -40,8 +40,14 @@ module korva_seq (
 );
 
   // ---- phase state: ph counts P1..P4 as 0..3 while busy ----------------
-  logic [1:0] ph;
+  // The state flops hold the phase in Gray code (P1 00, P2 01, P3 11, P4 10),
+  // so that one of them toggles at each edge of an access (binary toggles
+  // six times in four edges) and each phase decodes from two bits. It is 00
+  // when idle and steps from P4 to 00, so an access, which starts only from
+  // idle or P4, finds it at P1 without a term of start.
+  logic [1:0] g;
   logic       busy;
+  wire  [1:0] ph = {g[1], g[1] ^ g[0]};
 
   assign READY = !busy || (ph == 2'd3);
   wire start = READY && REQ;   // this rising edge starts P1 of an access
@@ -49,13 +55,10 @@ module korva_seq (
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       busy <= 1'b0;
-      ph   <= 2'd0;
-    end else if (start) begin
-      busy <= 1'b1;
-      ph   <= 2'd0;
-    end else if (busy) begin
-      busy <= (ph != 2'd3);
-      ph   <= ph + 2'd1;
+      g    <= 2'b00;
+    end else begin
+      busy <= start || !READY;                // starts, or is in P1..P3
+      g    <= busy ? {g[0], !g[1]} : 2'b00;   // next phase; P4 to 00 (P1)
     end
   end
 
@@ -140,14 +143,18 @@ module korva_seq (
   sg13g2_dlygate4sd3_1 u_dly_pre_n  (.X(pre_n_d),  .A(pre_n_q));
 
   // Drivers sized for the core's loads (16 columns or 16 row drivers, and
-  // about 150 um of wire): PRE_N ~65 fF, WR_EN ~70 fF, WL_EN and BOOST_EN
-  // ~50 fF (row decoder and its route) take buf_4 (Liberty, typical: ~0.11 ns
-  // transition into 94 fF, under 0.3 ns at the slow corner); SAE ~95 fF, whose
-  // edge starts the sense amplifiers' race, takes buf_8 (~0.1 ns into 190 fF).
-  sg13g2_buf_4 u_drv_pre_n (.X(PRE_N),    .A(pre_n_d));
-  sg13g2_buf_4 u_drv_boost (.X(BOOST_EN), .A(boost_d));
-  sg13g2_buf_4 u_drv_wl    (.X(WL_EN),    .A(wl_q));
-  sg13g2_buf_4 u_drv_wr    (.X(WR_EN),    .A(wr_q));
-  sg13g2_buf_8 u_drv_sae   (.X(SAE),      .A(sae_q));
+  // about 150 um of wire): PRE_N, WR_EN, WL_EN and BOOST_EN take buf_2,
+  // half buf_4's internal energy an edge; SAE, whose edge starts the sense
+  // amplifiers' race, takes buf_4. The slowest 10-90% edge is WR_EN rising
+  // (about 95 fF, from the charge it draws in the supply bench), 0.21 ns at
+  // ff_hot and 0.37 ns at ss_cold and fs_hot, and its pairs hold by 1.78 ns
+  // or more; SAE is at 10% 0.22 ns (ff_hot) to 0.36 ns (fs_hot) before PRE_N
+  // falls through 90% (seq_phases at the five corners, schematic,
+  // 2026-12-26).
+  sg13g2_buf_2 u_drv_pre_n (.X(PRE_N),    .A(pre_n_d));
+  sg13g2_buf_2 u_drv_boost (.X(BOOST_EN), .A(boost_d));
+  sg13g2_buf_2 u_drv_wl    (.X(WL_EN),    .A(wl_q));
+  sg13g2_buf_2 u_drv_wr    (.X(WR_EN),    .A(wr_q));
+  sg13g2_buf_4 u_drv_sae   (.X(SAE),      .A(sae_q));
 
 endmodule
