@@ -114,7 +114,7 @@ signoff/pending.
      - C >= Q / (0.9 x 25 mV) at bcs; MIM tiles over the analog blocks, a
        strip of its own for the rest; macro <= 15,000 um2
      - va_busy prints dip_mv at every corner; the area estimate in README
-     - dip_mv 17.2 to 19.9 mV; the macro's estimated area is 18,807 um2 with the MIM side by side, over 15,000 (pending, macro_area)
+     - dip_mv 17.2 to 19.9 mV; the macro's estimated area with the MIM over every block but the sequencer is 11,380 um2 (make area, the undrawn blocks at their device areas), inside 15,000; 18,807 um2 side by side
    * - R10
      - snm_read_3sigma misjudged from the sigma of SNM: mean - 3 sigma 12 to
        28 mV

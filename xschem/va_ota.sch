@@ -61,8 +61,9 @@ fixed fraction of gm (DIBL: gds/gm of M2 is 0.042 at ff, 105 C, L = 2.5 um, in a
 operating point of va_gen alone; it grows as L shrinks). Attempts
 (schematic): 160/1 with a 640/0.5 mirror sagged 28.0 mV at most but left Va 15.7 mV above its
 tap at ff_hot (va_startup missed); 100/2.5 on 80 tail units held va_startup (9.0 mV) but
-sagged 43.9 mV at fs_hot; 120/2.5 on 100 tail units, built: va_busy sags 37.1 mV at most
-(fs_hot), 32.2 mV at tt; see README, Results. M1's gate capacitance on the string's tap is 1.41 pF
+sagged 43.9 mV at fs_hot; 120/2.5 on 100 tail units sagged 37.1 mV at most (fs_hot), 32.2 mV
+at tt; built, 120/2.5 with the 400/1.2 mirror, 98 tail units of 1.5/3 and 15 reservoir tiles:
+37.5 mV at most (ff_hot), 34.1 mV at tt (va_busy, signoff sim, 2026-12-26); see README, Results. M1's gate capacitance on the string's tap is 1.41 pF
 (cgg at tt, same operating point; 0.57 pF before), so the tap, through the string's ~0.3 MOhm, sets va_settle. Offset:
 3.9 mV um / sqrt(300 um2) = 0.23 mV each; 30 fixed seeds at tt (kit mismatch models, the OTA
 with the string and reservoir, an operating point each) gave a sigma of 0.31 mV for Va - tap

@@ -58,7 +58,7 @@ korva_bank (spice/korva_bank.spice) is korva_seq and korva_core
 Figures from the CI run of 2026-12-26 on a clean clone (`.ci/run`, 62
 minutes, see below; run folders build/signoff/NAME/spec/BENCH/CORNER), unless a row
 names another run. Corners: tt, ss_cold, ff_hot, sf_cold, fs_hot (the
-specification's five, each at its process's trim code: 7, 8 at ss); "worst" is the worst
+specification's five, each at its process's trim code, 7 at each); "worst" is the worst
 of all the corners the row names. Netlist: **extracted** where the bench
 simulates the bitcell or array16x16 extracted by Magic from its layout (the
 run folder's cells.spice opens with "array16x16, extracted by Magic" or
@@ -145,11 +145,18 @@ yet drawn, and the sequencer's cells at their Liberty area):
 | va_res: MIM reservoir | 9,604.0 | make area, schematic |
 | korva_seq: sequencer cells | 1,776.3 | make area, Liberty areas of the synthesised cells |
 | macro estimate, side by side | 18,807 | make area (9,203 without the MIM) |
+| macro estimate, the plan's floor plan | 11,380 | make area: 7,427 of blocks under the MIM, a strip of 2,177 for the rest of it |
 | plan (R9) | 15,000 | architecture, Budgets |
 
-The plan's 15,000 um2 (R9) is missed while the MIM reservoir is counted
-beside the other blocks; the plan stacks it over the analog blocks. It stands
-in signoff/pending (macro_area).
+The plan's floor plan (architecture, Budgets: Area; R9) tiles the MIM
+reservoir (Metal5 to TopMetal1) over every block but the sequencer, whose top
+metals carry the flow's grid; the drawn array is wired at Metal3 and below.
+Laid out so, the estimate is 11,380 um2, inside the plan's 15,000: the blocks
+under the MIM (array, columns, decoder, string, OTA: 7,427 um2) hold 7,427 of
+its 9,604 um2 and the rest goes in a strip of its own. The blocks not yet
+drawn enter at their device areas, a lower bound of what they will take
+drawn; at twice their device area, the estimate would be 14,148 um2 (the MIM
+then fully over them). Side by side, the MIM beside every block, it is 18,807.
 
 ![array16x16, drawn](doc/array16x16.png)
 
@@ -172,16 +179,16 @@ is the middle of the window that its three dies share:
 
 | process | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| code (common window of the three dies, model) | 7 (0 to 15) | 8 (1 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) |
+| code (common window of the three dies, model) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) |
 | sweep code (window, transistors without mismatch) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) | 7 (0 to 15) |
 
 The second line is `make trim-sweep` (trim/sweep.py, doc/trim_sweep.md): a
 transistor sweep of snm_read and write_margin over the 16 codes at 1.08 V and
 27 C on the extracted bitcell, a code passing when read SNM >= 120 mV and the
-write margin >= 50 mV at idle Va and at Va - 40 mV. At ss the procedure's
-window starts at code 1: the model gives one cell of die 1 no write margin at
-code 0, where the transistors write it (signoff/pending, model_write_margin).
-The corners' rows run at their process's code, held across supply and
+write margin >= 50 mV at idle Va and at Va - 40 mV. The two agree at every
+process. (Before the model took the six shifts through one net imbalance,
+it gave one cell of ss die 1 no write margin at code 0, and ss took code 8;
+doc/failures.md, entries 47 and 51.) The corners' rows run at their process's code, held across supply and
 temperature.
 
 ## Mismatch and crossings (outside CI)

@@ -157,10 +157,19 @@ line says otherwise.
 19. **SAE and PRE_N fell on the same edge** (mid-P4), so the sense
     amplifier could still be enabled while the bitlines began to
     equalise (R4). Fix: a delay cell on PRE_N, so SAE falls first.
-20. **The sequencer draws 109 to 118 uA at tt**, over its ~90 uA budget
-    (R5): 50 MHz traffic through 59 kit cells, 29 of them flops (Yosys
-    stat), and drivers sized for 16 loads each. Not fixed; the macro's
-    supply row is met. Listed in signoff/pending (seq_current).
+20. **The sequencer drew 109 to 118 uA at tt**, over its ~90 uA budget
+    (R5): 116.0 uA in the CI run of 2026-12-26; per cell (a run of the
+    supply deck with each cell on its own 0 V source), 44.5 uA in the eight
+    free-running flops, 18.3 in the DIN register, 16.8 in the output
+    drivers and 12.6 in the phase logic. Fix, in part: drivers buf_2
+    (buf_4 on SAE), 113.4 uA; the phase counter in Gray code, 103.9 uA
+    (`signoff sim signoff/korva.toml supply --corner tt`, schematic;
+    doc/attempts/seq_current_1.md to _3.md). An OR with SAE in place of
+    PRE_N's delay cell saved 1.4 uA more but cut the SAE/PRE_N margin to
+    0.066 ns at ff_hot; not kept. What the architecture fixes draws 91.5 uA
+    on its own: the free-running flops (41.0 uA), the two registers (26.2),
+    the clock gates (8.8), the falling-edge clock inverter (2.5) and the
+    controls' load charge (13.1). Listed in signoff/pending (seq_current).
 
 ## Layout
 
@@ -403,3 +412,13 @@ line says otherwise.
     changed: the bench reads low, on the safe side of write_margin_3sigma
     (met by hundreds of mV), and a ramp ten times slower takes ten times
     the run; the model's die-by-die comparison carries this lag.
+53. **A smaller bias resistor broke the reference's 1 uA limit.** To shrink
+    the Va buffer (ota_area, attempt 1), Rb went from 22 to 6 rppd units
+    (1,067 to 291 um2); the reference then drew 2.55 to 3.50 uA from VREF
+    (operating point of va_gen alone, schematic), against the specification's
+    bias reference of at most 1 uA (R8), and its lower tap errors came from
+    VREF's 5 kOhm source dropping about 11 mV more, not from the OTA. Cause:
+    Rb = (VREF - Vgs) / Iref is fixed by 1 uA at ff_hot (res bcs). Fix: Rb
+    kept at 22 units; the tail's area came from its units' length instead
+    (1.5/3 um, attempt 2) and the mirror's (400/1.2 um, attempt 3), 3,073
+    um2 in all (doc/attempts/ota_area_1.md to _3.md).
