@@ -216,7 +216,7 @@ res and cap bcs, ff against wcs; corners/crossings.toml); doc/crossings.md
 holds the table with the commands that made it.
 At every crossing (runs of 2026-12-26, on the current design and trim
 table) every block works and meets its rows, except va_tap_error, which
-misses its 3 mV at each crossing (3.6 to 10.1 mV; R7, out of reach within
+misses its 3 mV at each crossing (3.9 to 9.9 mV; R7, out of reach within
 the fixed topology). va_loop's operating point is Newton's method alone at
 every crossing (doc/failures.md, entry 49). The table's last section runs
 va_startup on the schematics alone at the same crossings (all met).
@@ -303,9 +303,10 @@ whole run is over the 30 minutes aimed at; both stand in signoff/pending
 ## Open items
 
 Everything not yet met or not yet built is in signoff/pending, which CI
-prints. In short, with their best figures: Va - tap at 1.08 V (R7, out of
+prints, each with its best figure. In short: Va - tap at 1.08 V (R7, out of
 reach within the fixed five-transistor OTA), the planted fault access_wide
-(the design holds it), the macro's estimated area and the sequencer's
-current against their budgets, the Va buffer's area, the runs' minutes, the
-model's write margin where a cell writes with no pull, and two finds about
-signoff's values table and the kit's DRC deck.
+(the design holds it), the sequencer's current and the Va buffer's area
+against their budgets, the pattern run's minutes, the model's write margin
+against the transistors', each after three recorded attempts
+(doc/attempts/), and two finds about signoff's values table and the kit's
+DRC deck.

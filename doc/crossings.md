@@ -26,101 +26,101 @@ its deck to its last log line, up to three runs sharing the machine.
 
 | crossing | corner | block (bench) | works | meets rows | row | figure | value | limit | note | minutes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | snm_read | yes | yes | snm_read | snm_mv | 254.9 | >= 120 |  | 0.2 |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | snm_read |  |  | snm_read_3sigma | snm_mv | 254.9 | >= 40 | row on 3sigma of 50 samples; here the nominal cell |  |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | snm_read |  |  | snm_read_3sigma_stretch | snm_mv | 254.9 | >= 60 | row on 3sigma of 50 samples; here the nominal cell; stretch |  |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | write_margin | yes | yes | write_margin_3sigma | wm_mv | 526.5 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.6 |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 3.8 |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | snm_read | yes | yes | snm_read | snm_mv | 255.2 | >= 120 |  | 0.2 |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | snm_read |  |  | snm_read_3sigma | snm_mv | 255.2 | >= 40 | row on 3sigma of 50 samples; here the nominal cell |  |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | snm_read |  |  | snm_read_3sigma_stretch | snm_mv | 255.2 | >= 60 | row on 3sigma of 50 samples; here the nominal cell; stretch |  |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | write_margin | yes | yes | write_margin_3sigma | wm_mv | 536.1 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.4 |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 2.0 |
 | ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | column_check |  |  | (block check) | hold_errors | 0 | <= 0 |  |  |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 14.9 |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 10.1 |
 | ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | seq_phases |  |  | (block check) | phase_errors | 0 | <= 0 |  |  |
 | ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | seq_phases |  |  | (block check) | phase_checks | 53 | >= 1 |  |  |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_loop | yes | yes | va_phase_margin | pm_deg | 80.58 | >= 55 |  | 6.8 |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_loop | yes | yes | va_phase_margin | pm_deg | 81.8 | >= 55 |  | 7.3 |
 | ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_loop |  |  | va_loop_op_cells | cells_off | 0 | <= 0 |  |  |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0004 | <= 0.5 |  |  |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 5.574e-05 | <= 1 |  |  |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_settle | yes | NO | va_settle_up | up_ns | 383.1 | <= 1000 |  | 2.7 |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_settle |  |  | va_settle_down | down_ns | 480.9 | <= 1000 |  |  |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_settle |  |  | va_tap_error | va_error_mv | 10.09 (missed) | <= 3 | row at vdd 1.08 V |  |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_startup | yes | yes | va_startup | ready_us | 2.279 | <= 10 |  | 11.0 |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | bitline_split | yes | yes | bitline_split | split_mv | 626.4 | >= 100 | row at temp -40 and 105 C | 2.8 |
-| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | retention | yes | yes | retention_leakage | leak_ua | 0.02904 | <= 2 |  | 1.4 |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | snm_read | yes | yes | snm_read | snm_mv | 303.2 | >= 120 |  | 0.3 |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | snm_read |  |  | snm_read_3sigma | snm_mv | 303.2 | >= 40 | row on 3sigma of 50 samples; here the nominal cell |  |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | snm_read |  |  | snm_read_3sigma_stretch | snm_mv | 303.2 | >= 60 | row on 3sigma of 50 samples; here the nominal cell; stretch |  |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | write_margin | yes | yes | write_margin_3sigma | wm_mv | 785.8 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.9 |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 4.4 |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0003 | <= 0.5 |  |  |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 4.09e-05 | <= 1 |  |  |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_settle | yes | NO | va_settle_up | up_ns | 378.7 | <= 1000 |  | 2.2 |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_settle |  |  | va_settle_down | down_ns | 474.8 | <= 1000 |  |  |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_settle |  |  | va_tap_error | va_error_mv | 9.863 (missed) | <= 3 | row at vdd 1.08 V |  |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | va_startup | yes | yes | va_startup | ready_us | 2.016 | <= 10 |  | 8.0 |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | bitline_split | yes | yes | bitline_split | split_mv | 619.6 | >= 100 | row at temp -40 and 105 C | 2.2 |
+| ss, -40 C, 1.08 V, res wcs, cap wcs | ss_cold | retention | yes | yes | retention_leakage | leak_ua | 0.02582 | <= 2 |  | 0.9 |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | snm_read | yes | yes | snm_read | snm_mv | 303.6 | >= 120 |  | 0.2 |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | snm_read |  |  | snm_read_3sigma | snm_mv | 303.6 | >= 40 | row on 3sigma of 50 samples; here the nominal cell |  |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | snm_read |  |  | snm_read_3sigma_stretch | snm_mv | 303.6 | >= 60 | row on 3sigma of 50 samples; here the nominal cell; stretch |  |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | write_margin | yes | yes | write_margin_3sigma | wm_mv | 776.4 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.3 |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 2.1 |
 | ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | column_check |  |  | (block check) | hold_errors | 0 | <= 0 |  |  |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 15.5 |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 9.4 |
 | ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | seq_phases |  |  | (block check) | phase_errors | 0 | <= 0 |  |  |
 | ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | seq_phases |  |  | (block check) | phase_checks | 53 | >= 1 |  |  |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_loop | yes | yes | va_phase_margin | pm_deg | 78.99 | >= 55 |  | 8.1 |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_loop | yes | yes | va_phase_margin | pm_deg | 80.57 | >= 55 |  | 7.2 |
 | ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_loop |  |  | va_loop_op_cells | cells_off | 0 | <= 0 |  |  |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0004 | <= 0.5 |  |  |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 6.947e-05 | <= 1 |  |  |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_settle | yes | NO | va_settle_up | up_ns | 381 | <= 1000 |  | 2.5 |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_settle |  |  | va_settle_down | down_ns | 487.6 | <= 1000 |  |  |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_settle |  |  | va_tap_error | va_error_mv | 3.613 (missed) | <= 3 | row at vdd 1.08 V |  |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_startup | yes | yes | va_startup | ready_us | 1.697 | <= 10 |  | 9.8 |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | bitline_split | yes | yes | bitline_split | split_mv | 732.3 | >= 100 | row at temp -40 and 105 C | 2.3 |
-| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | retention | yes | yes | retention_leakage | leak_ua | 0.01019 | <= 2 |  | 1.2 |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | snm_read | yes | yes | snm_read | snm_mv | 191.2 | >= 120 |  | 0.3 |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0003 | <= 0.5 |  |  |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 7.204e-05 | <= 1 |  |  |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_settle | yes | NO | va_settle_up | up_ns | 377.7 | <= 1000 |  | 2.2 |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_settle |  |  | va_settle_down | down_ns | 482.1 | <= 1000 |  |  |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_settle |  |  | va_tap_error | va_error_mv | 3.868 (missed) | <= 3 | row at vdd 1.08 V |  |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | va_startup | yes | yes | va_startup | ready_us | 1.635 | <= 10 |  | 7.1 |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | bitline_split | yes | yes | bitline_split | split_mv | 731.8 | >= 100 | row at temp -40 and 105 C | 1.9 |
+| ss, -40 C, 1.32 V, res wcs, cap wcs | ss_cold_hv | retention | yes | yes | retention_leakage | leak_ua | 0.008182 | <= 2 |  | 1.1 |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | snm_read | yes | yes | snm_read | snm_mv | 191.2 | >= 120 |  | 0.1 |
 | ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | snm_read |  |  | snm_read_3sigma | snm_mv | 191.2 | >= 40 | row on 3sigma of 50 samples; here the nominal cell |  |
 | ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | snm_read |  |  | snm_read_3sigma_stretch | snm_mv | 191.2 | >= 60 | row on 3sigma of 50 samples; here the nominal cell; stretch |  |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | write_margin | yes | yes | write_margin_3sigma | wm_mv | 579.5 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.6 |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 2.8 |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | write_margin | yes | yes | write_margin_3sigma | wm_mv | 578.5 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.3 |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 1.5 |
 | ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | column_check |  |  | (block check) | hold_errors | 0 | <= 0 |  |  |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 10.5 |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 7.5 |
 | ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | seq_phases |  |  | (block check) | phase_errors | 0 | <= 0 |  |  |
 | ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | seq_phases |  |  | (block check) | phase_checks | 53 | >= 1 |  |  |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_loop | yes | yes | va_phase_margin | pm_deg | 80.32 | >= 55 |  | 11.1 |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_loop | yes | yes | va_phase_margin | pm_deg | 81.9 | >= 55 |  | 5.3 |
 | ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_loop |  |  | va_loop_op_cells | cells_off | 0 | <= 0 |  |  |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0003 | <= 0.5 |  |  |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 9.436e-05 | <= 1 |  |  |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_settle | yes | NO | va_settle_up | up_ns | 328 | <= 1000 |  | 4.1 |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_settle |  |  | va_settle_down | down_ns | 395.9 | <= 1000 |  |  |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_settle |  |  | va_tap_error | va_error_mv | 6.373 (missed) | <= 3 | row at vdd 1.08 V |  |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_startup | yes | yes | va_startup | ready_us | 1.847 | <= 10 |  | 3.2 |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | bitline_split | yes | yes | bitline_split | split_mv | 710.1 | >= 100 | row at temp -40 and 105 C | 3.1 |
-| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | retention | yes | yes | retention_leakage | leak_ua | 0.737 | <= 2 |  | 1.2 |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | snm_read | yes | yes | snm_read | snm_mv | 266 | >= 120 |  | 0.3 |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | snm_read |  |  | snm_read_3sigma | snm_mv | 266 | >= 40 | row on 3sigma of 50 samples; here the nominal cell |  |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | snm_read |  |  | snm_read_3sigma_stretch | snm_mv | 266 | >= 60 | row on 3sigma of 50 samples; here the nominal cell; stretch |  |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | write_margin | yes | yes | write_margin_3sigma | wm_mv | 716.6 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.4 |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 2.3 |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0004 | <= 0.5 |  |  |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 0.0003715 | <= 1 |  |  |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_settle | yes | NO | va_settle_up | up_ns | 320.4 | <= 1000 |  | 1.7 |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_settle |  |  | va_settle_down | down_ns | 389 | <= 1000 |  |  |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_settle |  |  | va_tap_error | va_error_mv | 5.509 (missed) | <= 3 | row at vdd 1.08 V |  |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | va_startup | yes | yes | va_startup | ready_us | 1.576 | <= 10 |  | 1.5 |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | bitline_split | yes | yes | bitline_split | split_mv | 710 | >= 100 | row at temp -40 and 105 C | 1.5 |
+| ff, 105 C, 1.08 V, res bcs, cap bcs | ff_hot_lv | retention | yes | yes | retention_leakage | leak_ua | 0.7358 | <= 2 |  | 0.6 |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | snm_read | yes | yes | snm_read | snm_mv | 266.3 | >= 120 |  | 0.2 |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | snm_read |  |  | snm_read_3sigma | snm_mv | 266.3 | >= 40 | row on 3sigma of 50 samples; here the nominal cell |  |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | snm_read |  |  | snm_read_3sigma_stretch | snm_mv | 266.3 | >= 60 | row on 3sigma of 50 samples; here the nominal cell; stretch |  |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | write_margin | yes | yes | write_margin_3sigma | wm_mv | 746.2 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.3 |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 1.6 |
 | ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | column_check |  |  | (block check) | hold_errors | 0 | <= 0 |  |  |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 10.5 |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 8.0 |
 | ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | seq_phases |  |  | (block check) | phase_errors | 0 | <= 0 |  |  |
 | ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | seq_phases |  |  | (block check) | phase_checks | 53 | >= 1 |  |  |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_loop | yes | yes | va_phase_margin | pm_deg | 78.7 | >= 55 |  | 10.7 |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_loop | yes | yes | va_phase_margin | pm_deg | 80.38 | >= 55 |  | 5.5 |
 | ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_loop |  |  | va_loop_op_cells | cells_off | 0 | <= 0 |  |  |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0003 | <= 0.5 |  |  |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 5.328e-05 | <= 1 |  |  |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_settle | yes | NO | va_settle_up | up_ns | 332.7 | <= 1000 |  | 4.0 |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_settle |  |  | va_settle_down | down_ns | 419.1 | <= 1000 |  |  |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_settle |  |  | va_tap_error | va_error_mv | 4.775 (missed) | <= 3 | row at vdd 1.08 V |  |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_startup | yes | yes | va_startup | ready_us | 1.879 | <= 10 |  | 4.1 |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | bitline_split | yes | yes | bitline_split | split_mv | 668.3 | >= 100 | row at temp -40 and 105 C | 3.8 |
-| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | retention | yes | yes | retention_leakage | leak_ua | 0.02727 | <= 2 |  | 1.4 |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | snm_read | yes | yes | snm_read | snm_mv | 232.7 | >= 120 |  | 0.3 |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0002 | <= 0.5 |  |  |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 3.296e-05 | <= 1 |  |  |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_settle | yes | NO | va_settle_up | up_ns | 330.1 | <= 1000 |  | 1.6 |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_settle |  |  | va_settle_down | down_ns | 414.3 | <= 1000 |  |  |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_settle |  |  | va_tap_error | va_error_mv | 4.409 (missed) | <= 3 | row at vdd 1.08 V |  |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | va_startup | yes | yes | va_startup | ready_us | 1.656 | <= 10 |  | 2.2 |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | bitline_split | yes | yes | bitline_split | split_mv | 666.4 | >= 100 | row at temp -40 and 105 C | 1.4 |
+| ss, 27 C, 1.2 V, res bcs, cap bcs | ss_rc_bcs | retention | yes | yes | retention_leakage | leak_ua | 0.02311 | <= 2 |  | 0.6 |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | snm_read | yes | yes | snm_read | snm_mv | 232.7 | >= 120 |  | 0.2 |
 | ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | snm_read |  |  | snm_read_3sigma | snm_mv | 232.7 | >= 40 | row on 3sigma of 50 samples; here the nominal cell |  |
 | ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | snm_read |  |  | snm_read_3sigma_stretch | snm_mv | 232.7 | >= 60 | row on 3sigma of 50 samples; here the nominal cell; stretch |  |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | write_margin | yes | yes | write_margin_3sigma | wm_mv | 722.6 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.8 |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 2.9 |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | write_margin | yes | yes | write_margin_3sigma | wm_mv | 722.1 | >= 50 | row on 3sigma of 50 samples; here the nominal cell | 0.3 |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | column_check | yes | yes | (block check) | dout_errors | 0 | <= 0 |  | 1.8 |
 | ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | column_check |  |  | (block check) | hold_errors | 0 | <= 0 |  |  |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 11.6 |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | seq_phases | yes | yes | seq_phase_errors | phase_errors | 0 | <= 0 | row at ff_hot only | 8.9 |
 | ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | seq_phases |  |  | (block check) | phase_errors | 0 | <= 0 |  |  |
 | ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | seq_phases |  |  | (block check) | phase_checks | 53 | >= 1 |  |  |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_loop | yes | yes | va_phase_margin | pm_deg | 78.85 | >= 55 |  | 9.7 |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_loop | yes | yes | va_phase_margin | pm_deg | 80.47 | >= 55 |  | 4.5 |
 | ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_loop |  |  | va_loop_op_cells | cells_off | 0 | <= 0 |  |  |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0004 | <= 0.5 |  |  |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 5.823e-05 | <= 1 |  |  |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_settle | yes | NO | va_settle_up | up_ns | 355.4 | <= 1000 |  | 4.5 |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_settle |  |  | va_settle_down | down_ns | 438.5 | <= 1000 |  |  |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_settle |  |  | va_tap_error | va_error_mv | 4.562 (missed) | <= 3 | row at vdd 1.08 V |  |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_startup | yes | yes | va_startup | ready_us | 1.461 | <= 10 |  | 3.3 |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | bitline_split | yes | yes | bitline_split | split_mv | 773.9 | >= 100 | row at temp -40 and 105 C | 3.4 |
-| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | retention | yes | yes | retention_leakage | leak_ua | 0.04428 | <= 2 |  | 1.3 |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_loop |  |  | va_loop_op_va | op_va_shift_mv | 0.0003 | <= 0.5 |  |  |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_loop |  |  | va_loop_op_tail | op_itail_shift_pct | 2.277e-05 | <= 1 |  |  |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_settle | yes | NO | va_settle_up | up_ns | 352.6 | <= 1000 |  | 1.7 |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_settle |  |  | va_settle_down | down_ns | 433.9 | <= 1000 |  |  |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_settle |  |  | va_tap_error | va_error_mv | 4.932 (missed) | <= 3 | row at vdd 1.08 V |  |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | va_startup | yes | yes | va_startup | ready_us | 1.524 | <= 10 |  | 1.6 |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | bitline_split | yes | yes | bitline_split | split_mv | 773.9 | >= 100 | row at temp -40 and 105 C | 1.5 |
+| ff, 27 C, 1.2 V, res wcs, cap wcs | ff_rc_wcs | retention | yes | yes | retention_leakage | leak_ua | 0.04346 | <= 2 |  | 0.7 |
 
 ## va_startup on the schematics alone
 
@@ -131,16 +131,16 @@ run of 2026-12-26:
 
 | corner | bench | works | row | figure | value | limit |
 |---|---|---|---|---|---|---|
-| ss_cold | va_startup | yes | va_startup | ready_us | 2.293 | <= 10 |
-| ss_cold_hv | va_startup | yes | va_startup | ready_us | 1.627 | <= 10 |
-| ff_hot_lv | va_startup | yes | va_startup | ready_us | 1.851 | <= 10 |
-| ss_rc_bcs | va_startup | yes | va_startup | ready_us | 1.882 | <= 10 |
-| ff_rc_wcs | va_startup | yes | va_startup | ready_us | 1.477 | <= 10 |
+| ss_cold | va_startup | yes | va_startup | ready_us | 2.031 | <= 10 |
+| ss_cold_hv | va_startup | yes | va_startup | ready_us | 1.608 | <= 10 |
+| ff_hot_lv | va_startup | yes | va_startup | ready_us | 1.578 | <= 10 |
+| ss_rc_bcs | va_startup | yes | va_startup | ready_us | 1.659 | <= 10 |
+| ff_rc_wcs | va_startup | yes | va_startup | ready_us | 1.525 | <= 10 |
 
 ## Where a block stops working or misses a row
 
-- ss_cold: va_settle va_error_mv = 10.09 against va_tap_error's <= 3 (row at vdd 1.08 V)
-- ss_cold_hv: va_settle va_error_mv = 3.613 against va_tap_error's <= 3 (row at vdd 1.08 V)
-- ff_hot_lv: va_settle va_error_mv = 6.373 against va_tap_error's <= 3 (row at vdd 1.08 V)
-- ss_rc_bcs: va_settle va_error_mv = 4.775 against va_tap_error's <= 3 (row at vdd 1.08 V)
-- ff_rc_wcs: va_settle va_error_mv = 4.562 against va_tap_error's <= 3 (row at vdd 1.08 V)
+- ss_cold: va_settle va_error_mv = 9.863 against va_tap_error's <= 3 (row at vdd 1.08 V)
+- ss_cold_hv: va_settle va_error_mv = 3.868 against va_tap_error's <= 3 (row at vdd 1.08 V)
+- ff_hot_lv: va_settle va_error_mv = 5.509 against va_tap_error's <= 3 (row at vdd 1.08 V)
+- ss_rc_bcs: va_settle va_error_mv = 4.409 against va_tap_error's <= 3 (row at vdd 1.08 V)
+- ff_rc_wcs: va_settle va_error_mv = 4.932 against va_tap_error's <= 3 (row at vdd 1.08 V)
