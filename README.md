@@ -196,16 +196,17 @@ temperature.
 `make mismatch` runs 50 fixed-seed samples of snm_read and write_margin at
 each of the five corners on the extracted cell; doc/mismatch.md holds the
 table (mean, sigma, mean - 3 sigma) with the commands that made it.
-All rows met at every corner on the extracted cell (runs of 2026-12-25; ss_cold at its code 8, 2026-12-26;
-read SNM and write margin each the worse of idle Va and Va - 40 mV):
+All rows met at every corner on the extracted cell (runs of 2026-12-26, each
+corner at its code, 7; read SNM and write margin each the worse of idle Va
+and Va - 40 mV):
 
 | corner | read SNM mean / sigma / mean - 3 sigma (mV) | write margin mean / sigma / mean - 3 sigma (mV) |
 |---|---|---|
-| tt | 239.2 / 9.97 / 209.3 | 628.6 / 49.68 / 479.6 |
-| ss_cold (code 8) | 244.8 / 9.16 / 217.3 | 506.9 / 18.65 / 451.0 |
-| ff_hot | 196.0 / 10.64 / 164.1 | 709.5 / 39.35 / 591.5 |
-| sf_cold | 258.0 / 9.58 / 229.2 | 465.9 / 19.45 / 407.6 |
-| fs_hot | 171.5 / 9.82 / 142.0 | 585.3 / 40.96 / 462.4 |
+| tt | 241.2 / 10.78 / 208.8 | 626.1 / 48.73 / 479.9 |
+| ss_cold | 246.9 / 10.98 / 213.9 | 505.6 / 19.42 / 447.3 |
+| ff_hot | 198.5 / 10.87 / 165.9 | 711.4 / 40.37 / 590.2 |
+| sf_cold | 260.0 / 11.01 / 226.9 | 464.1 / 21.76 / 398.8 |
+| fs_hot | 173.2 / 10.76 / 140.9 | 581.1 / 38.24 / 466.3 |
 
 Limits: snm_read_3sigma >= 40 mV (stretch 60 mV), write_margin_3sigma >= 50
 mV; CI runs these rows at tt alone.

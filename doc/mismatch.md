@@ -9,8 +9,7 @@ own supply, temperature and trim code; each figure the worse of idle Va
 and Va - 40 mV. Sigma is the sample standard deviation (n - 1).
 Cell netlist, as signoff simulated it: the extracted bitcell at every corner
 (extracted by signoff from the layout listed in signoff/korva.toml; one
-netlist, SHA-256 d570fe73aaa3...). Runs of 2026-12-25, 2026-12-26, one command
-a corner:
+netlist, SHA-256 d570fe73aaa3...). Runs of 2026-12-26, one command a corner:
 
     signoff sim signoff/korva.toml snm_read write_margin --corner tt --samples 50 -j 3 --out build/mm/tt
     signoff sim signoff/korva.toml snm_read write_margin --corner ss_cold --samples 50 -j 3 --out build/mm/ss_cold
@@ -20,16 +19,16 @@ a corner:
 
 | corner | code | figure | samples | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | limit | status |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7 | snm_mv (read SNM) | 50 | 239.2 | 9.97 | 209.3 | >= 40 (snm_read_3sigma) | met, extracted |
-| tt | 7 | wm_mv (write margin) | 50 | 628.6 | 49.68 | 479.6 | >= 50 (write_margin_3sigma) | met, extracted |
-| ss_cold | 8 | snm_mv (read SNM) | 50 | 244.8 | 9.16 | 217.3 | >= 40 (snm_read_3sigma) | met, extracted |
-| ss_cold | 8 | wm_mv (write margin) | 50 | 506.9 | 18.65 | 451.0 | >= 50 (write_margin_3sigma) | met, extracted |
-| ff_hot | 7 | snm_mv (read SNM) | 50 | 196.0 | 10.64 | 164.1 | >= 40 (snm_read_3sigma) | met, extracted |
-| ff_hot | 7 | wm_mv (write margin) | 50 | 709.5 | 39.35 | 591.5 | >= 50 (write_margin_3sigma) | met, extracted |
-| sf_cold | 7 | snm_mv (read SNM) | 50 | 258.0 | 9.58 | 229.2 | >= 40 (snm_read_3sigma) | met, extracted |
-| sf_cold | 7 | wm_mv (write margin) | 50 | 465.9 | 19.45 | 407.6 | >= 50 (write_margin_3sigma) | met, extracted |
-| fs_hot | 7 | snm_mv (read SNM) | 50 | 171.5 | 9.82 | 142.0 | >= 40 (snm_read_3sigma) | met, extracted |
-| fs_hot | 7 | wm_mv (write margin) | 50 | 585.3 | 40.96 | 462.4 | >= 50 (write_margin_3sigma) | met, extracted |
+| tt | 7 | snm_mv (read SNM) | 50 | 241.2 | 10.78 | 208.8 | >= 40 (snm_read_3sigma) | met, extracted |
+| tt | 7 | wm_mv (write margin) | 50 | 626.1 | 48.73 | 479.9 | >= 50 (write_margin_3sigma) | met, extracted |
+| ss_cold | 7 | snm_mv (read SNM) | 50 | 246.9 | 10.98 | 213.9 | >= 40 (snm_read_3sigma) | met, extracted |
+| ss_cold | 7 | wm_mv (write margin) | 50 | 505.6 | 19.42 | 447.3 | >= 50 (write_margin_3sigma) | met, extracted |
+| ff_hot | 7 | snm_mv (read SNM) | 50 | 198.5 | 10.87 | 165.9 | >= 40 (snm_read_3sigma) | met, extracted |
+| ff_hot | 7 | wm_mv (write margin) | 50 | 711.4 | 40.37 | 590.2 | >= 50 (write_margin_3sigma) | met, extracted |
+| sf_cold | 7 | snm_mv (read SNM) | 50 | 260.0 | 11.01 | 226.9 | >= 40 (snm_read_3sigma) | met, extracted |
+| sf_cold | 7 | wm_mv (write margin) | 50 | 464.1 | 21.76 | 398.8 | >= 50 (write_margin_3sigma) | met, extracted |
+| fs_hot | 7 | snm_mv (read SNM) | 50 | 173.2 | 10.76 | 140.9 | >= 40 (snm_read_3sigma) | met, extracted |
+| fs_hot | 7 | wm_mv (write margin) | 50 | 581.1 | 38.24 | 466.3 | >= 50 (write_margin_3sigma) | met, extracted |
 
 The limits are the specification's (snm_read_3sigma, write_margin_3sigma);
 CI runs these rows at the typical corner alone. Each mean - 3 sigma and
