@@ -57,10 +57,20 @@ SNM_MIN = 120.0  # mV, the specification's read SNM after trim
 WM_MIN = 50.0    # mV, the specification's write margin (its 3-sigma limit, taken without mismatch)
 BUSY_MV = 40     # mV below idle Va: the busy level that both benches also take (R1)
 JOBS = 3
+# mV: snm_read and write_margin each find Va at va_gen's operating point in their own
+# run, snm_read within the corners' reltol of 1e-3 (0.75 mV at 0.75 V), write_margin
+# within its own 1e-4; two runs at one code agree within this, and codes lie 10 mV apart
+VA_AGREE_MV = 0.75
 
 
 class SweepError(Exception):
     """A sweep that can't give a table: a missing, garbled or off-sweep run."""
+
+
+def same_va(snm_va_mv, wm_va_mv):
+    """Whether snm_read's and write_margin's Va (mV) are one operating point: within
+    VA_AGREE_MV, well inside the 10 mV between two codes."""
+    return abs(snm_va_mv - wm_va_mv) <= VA_AGREE_MV
 
 
 def command(process, out=OUT, jobs=JOBS):
@@ -196,7 +206,7 @@ def table(process, out=OUT):
     for code in range(NCODES):
         s, s_models = snm[code]
         w, w_models = wm[code]
-        if abs(s["va_mv"] - w["va_mv"]) > 0.01:
+        if not same_va(s["va_mv"], w["va_mv"]):
             raise SweepError(f"{process} code {code}: snm_read's Va {s['va_mv']} mV, write_margin's {w['va_mv']} mV")
         if abs(s["snm_mv"] - snm_csv[code]) > 0.01:
             raise SweepError(f"{process} code {code}: post.log's snm_mv {s['snm_mv']}, values.csv's {snm_csv[code]}")

@@ -422,3 +422,10 @@ line says otherwise.
     kept at 22 units; the tail's area came from its units' length instead
     (1.5/3 um, attempt 2) and the mirror's (400/1.2 um, attempt 3), 3,073
     um2 in all (doc/attempts/ota_area_1.md to _3.md).
+54. **`make trim-sweep` stopped on two runs' Va 0.02 mV apart.** At ss,
+    code 1, snm_read put Va at 751.68 mV and write_margin at 751.66 mV;
+    the sweep's check that the two benches ran at one code allowed 0.01 mV.
+    Cause: each bench finds Va at va_gen's operating point in its own run,
+    snm_read within the corners' reltol of 1e-3 (0.75 mV), write_margin
+    within 1e-4. Fix: the check allows 0.75 mV (trim/sweep.py, same_va),
+    still far inside the 10 mV between two codes; tests/test_sweep.py.
