@@ -15,7 +15,7 @@ Severity: **high**, a wrong figure or a macro that fails at a corner;
 
 Results name their run. Unless a row says otherwise, "CI run" is the run of
 ``signoff run`` on signoff/korva.toml, signoff/bitcell.toml and
-signoff/array.toml of 2026-12-26 on a clean clone (62 minutes, `make crossings` beside it at the lowest priority); the
+signoff/array.toml of 2026-12-26 on a clean clone (62 minutes); the
 cell rows (snm_read, write_margin) and the array rows (bitline_split,
 retention, va_busy, pattern and every bench that places the array) simulate
 the extracted layout, the other blocks their schematics. Open items stand in
@@ -42,7 +42,7 @@ signoff/pending.
      - benches/va_busy.sp at codes 0 and 15 at every corner, held to 40 mV
        by the project row va_busy_drop; snm_read and write_margin print both
        levels; the pattern run
-     - va_busy_drop met at every corner: 29.0 to 36.5 mV (ff_hot, code 15), limit 40 mV; read SNM 181.9 mV and write margin mean - 3 sigma 479.6 mV at the worse Va; pattern 0 errors at every corner
+     - va_busy_drop met at every corner: 30.2 to 37.5 mV (ff_hot), limit 40 mV; read SNM 181.8 mV and write margin mean - 3 sigma 479.9 mV at the worse Va; pattern 0 errors at every corner
    * - R2
      - snm_read through va_gen collapses the bitlines; write_margin's VROW
        sags
@@ -71,14 +71,14 @@ signoff/pending.
        every edge against a reference model); benches/seq_phases.sp on
        transistors, project row seq_phase_errors at ff_hot, where the
        delay cells leave the least margin; the pattern run at every corner
-     - logic_bench 0 failures of 59,621 checks; seq_phase_errors 0 of 53 checks at ff_hot (smallest pair margin 0.243 ns); pattern 0 errors and 0 wordline errors at every corner
+     - logic_bench 0 failures of 59,621 checks; seq_phase_errors 0 of 53 checks at ff_hot (smallest pair margin 0.224 ns); pattern 0 errors and 0 wordline errors at every corner
    * - R5
      - Sequencer current over its guess; the macro near 250 uA
      - medium
      - budget from Liberty energies; <= 8 free-running flops; ADDR once an
        access, DIN only on writes
      - benches/supply.sp: idd_ua (row supply_current) and seq_idd_ua
-     - supply_current met, 238.9 uA at tt (limit 250); the sequencer draws 116.0 uA against its ~90 uA budget (pending, seq_current)
+     - supply_current met, 224.6 uA at tt (limit 250); the sequencer draws 103.8 uA against its ~90 uA budget after three recorded attempts (pending, seq_current)
    * - R6
      - ADDR, WE and DIN flops unknown after reset
      - medium
@@ -99,14 +99,14 @@ signoff/pending.
        out_of_reach; doc/failures.md, entries 6 and 10)
      - benches/va_settle.sp prints Va - tap at both codes, every corner, at
        1.08 V
-     - missed, out of reach: 6.4 to 14.4 mV (fs_hot, code 15), limit 3 mV (pending, va_tap_error)
+     - missed, out of reach: 5.5 to 12.1 mV (fs_hot, code 15), limit 3 mV (pending, va_tap_error)
    * - R8
      - VREF through a few kOhm: Va low and moving with temperature
      - medium
      - VREF feeds only the string and a reference of under 1 uA; the tail
        is mirrored up from VDD; every bench drives VREF through 5 kOhm
      - supply prints vref_ua; va_settle and snm_read run at -40 and 105 C
-     - VREF draws 1.85 uA at tt; va_settle up and down, 301 to 518 ns, and snm_read met at -40 and 105 C corners
+     - VREF draws 1.84 uA at tt; va_settle up and down, 299 to 492 ns, and snm_read met at -40 and 105 C corners
    * - R9
      - One access dips Va 30 mV at ff_hot on 15 pF; 18 pF does not fit over
        the periphery
@@ -114,7 +114,7 @@ signoff/pending.
      - C >= Q / (0.9 x 25 mV) at bcs; MIM tiles over the analog blocks, a
        strip of its own for the rest; macro <= 15,000 um2
      - va_busy prints dip_mv at every corner; the area estimate in README
-     - dip_mv 17.2 to 19.9 mV; the macro's estimated area with the MIM over every block but the sequencer is 11,380 um2 (make area, the undrawn blocks at their device areas), inside 15,000; 18,807 um2 side by side
+     - dip_mv 18.0 to 21.0 mV with 15 tiles (12.2 pF at cap bcs); the macro's estimated area with the MIM over every block but the sequencer is 10,704 um2 (make area, the undrawn blocks at their device areas), inside 15,000; 17,528 um2 side by side
    * - R10
      - snm_read_3sigma misjudged from the sigma of SNM: mean - 3 sigma 12 to
        28 mV
@@ -131,7 +131,7 @@ signoff/pending.
      - settled starts (.ic), few saved nodes, DC-only samples, the KLU
        solver, one analysis a run; no run over 20 minutes
      - README's minutes-per-bench table, measured from the CI run
-     - missed: pattern at ss_cold 22.6 minutes (limit 20); the whole run 62 minutes (aim 30); pending, run_minutes
+     - missed: pattern at ss_cold 21.7 minutes (limit 20); the whole run 62 minutes (aim 30); pending, run_minutes
    * - S1
      - Nothing shows that the read row really is on VDD: a miswired BOOST
        passes the checkerboard
@@ -156,7 +156,7 @@ signoff/pending.
      - project row va_busy_drop (40 mV at every corner); the Va buffer's
        input pair widened (doc/failures.md, entry 10)
      - va_busy_drop
-     - met: 29.0 to 36.5 mV, limit 40 mV
+     - met: 30.2 to 37.5 mV, limit 40 mV
    * - S4
      - The retention figure can leave out the leakage that enters through
        the bitlines
@@ -193,7 +193,7 @@ signoff/pending.
        sample it predicts that die's read SNM from its device shifts
        (delvto, read in the same run)
      - model_snm_agreement (locked: 5 samples at each of the five corners)
-     - met: at most 1.38 mV (ss_cold, sample 3) over the 25 dies, limit
+     - met: at most 1.51 mV (sf_cold, sample 1) over the 25 dies, limit
        15 mV
    * - R15
      - Production reads thresholds from one netlist and confirms on
@@ -205,8 +205,8 @@ signoff/pending.
        renamed devices, read back through the procedure's own print lines
        and mapped by nets; missing or garbled devices fail)
      - tests pass; production_trim met on three tt dies (code 7, 0 bits
-       in error, 8.1 to 8.6 minutes a die); make trim on three dies of each
-       process, 0 bits in error on the 15 (trim/codes.spice)
+       in error, 8.0 to 8.1 minutes a die); make trim on three dies of each
+       process, 0 bits in error on the 15, code 7 for each (trim/codes.spice)
    * - R16
      - bitline_split and va_busy on "the extracted array" see extracted
        cells on an unloaded wire: tie strips and cell-edge coupling are in

@@ -81,35 +81,36 @@ trim table and the main curves (doc/plots/).
 | pattern_wordlines (pattern, project row, S2): accesses with a wrong wordline | 0 | 0 | all five | 0 | extracted array | met |
 | pattern_row_supply (pattern, project row, S1): accesses with the row supply off by > 20 mV | 0 | 0 | all five | 0 | extracted array | met |
 | pattern_start (pattern, project row): cells not at the inverse pattern at the start | 0 | 0 | all five | 0 | extracted array | met |
-| snm_read (snm_read): read SNM, the worse of idle Va and idle Va - 40 mV | >= 120 mV | 181.9 mV | fs_hot | 181.9 to 268.4 mV | extracted cell | met |
-| snm_read (signoff/bitcell.toml, the cell alone) | >= 120 mV | 181.9 mV | fs_hot | 181.9 to 268.4 mV | extracted cell | met |
-| snm_read_3sigma (snm_read, 50 fixed seeds, mean - 3 sigma) | >= 40 mV | 209.3 mV | tt | - | extracted cell | met |
-| snm_read_3sigma_stretch | >= 60 mV | 209.3 mV | tt | - | extracted cell | met |
-| write_margin_3sigma (write_margin, 50 fixed seeds, mean - 3 sigma) | >= 50 mV | 479.6 mV | tt | - | extracted cell | met |
-| bitline_split (bitline_split, far word, -40 and 105 C) | >= 100 mV | 617.6 mV | sf_cold, -40 C | 617.6 to 922.9 mV | extracted array | met |
-| retention_leakage (retention, VA current incl. the 32 bitlines, plus the array's VDD current) | <= 2 uA | 0.692 uA | ff_hot | 0.020 to 0.692 uA | extracted array | met |
+| snm_read (snm_read): read SNM, the worse of idle Va and idle Va - 40 mV | >= 120 mV | 181.8 mV | fs_hot | 181.8 to 268.4 mV | extracted cell | met |
+| snm_read (signoff/bitcell.toml, the cell alone) | >= 120 mV | 181.8 mV | fs_hot | 181.8 to 268.4 mV | extracted cell | met |
+| snm_read_3sigma (snm_read, 50 fixed seeds, mean - 3 sigma) | >= 40 mV | 208.8 mV | tt | - | extracted cell | met |
+| snm_read_3sigma_stretch | >= 60 mV | 208.8 mV | tt | - | extracted cell | met |
+| write_margin_3sigma (write_margin, 50 fixed seeds, mean - 3 sigma) | >= 50 mV | 479.9 mV | tt | - | extracted cell | met |
+| bitline_split (bitline_split, far word, -40 and 105 C) | >= 100 mV | 617.7 mV | sf_cold, -40 C | 617.7 to 922.9 mV | extracted array | met |
+| retention_leakage (retention, VA current incl. the 32 bitlines, plus the array's VDD current) | <= 2 uA | 0.691 uA | ff_hot | 0.019 to 0.691 uA | extracted array | met |
 | retention_leakage (signoff/array.toml, the array alone, VA and bitlines from a bench source) | <= 2 uA | 0.653 uA | ff_hot | 0.0001 to 0.653 uA | extracted array | met |
-| supply_current (supply): VDD and VREF, read/write at 50 MHz | <= 250 uA | 238.9 uA | tt | - | extracted array | met |
-| sequencer alone (supply, seq_idd_ua; R5) | ~90 uA budget | 116.0 uA | tt | - | schematic (kit cells) | over budget, pending |
-| core alone / VREF (supply, core_idd_ua / vref_ua) | - | 121.1 uA / 1.85 uA | tt | - | extracted array | printed |
-| va_phase_margin (va_loop, codes 0 and 15) | >= 55 deg | 77.8 deg | ff_hot | 77.8 to 80.9 deg | extracted array (load) | met |
-| va_loop_op_cells / op_va / op_tail (va_loop, project rows): cells off the checkerboard at Newton's operating point, Va and tail shift against a 15 us transient | 0 / 0.5 mV / 1 % | 0 / 0.0005 mV / 0.0004 % | fs_hot / ff_hot | 0; 0.0001 to 0.0005 mV; 0.00002 to 0.0004 % | extracted array (load) | met |
-| va_settle_up (va_settle) | <= 1000 ns | 466 ns | fs_hot | 301 to 466 ns | extracted array (load) | met |
-| va_settle_down (va_settle) | <= 1000 ns | 518 ns | fs_hot | 368 to 518 ns | extracted array (load) | met |
-| va_startup (va_startup) | <= 10 us | 2.28 us | ss_cold | 1.45 to 2.28 us | extracted array (load) | met |
-| va_busy_drop (va_busy, project row, R1/S3) | <= 40 mV | 36.5 mV | ff_hot, code 15 | 29.0 to 36.5 mV | extracted array | met |
-| reservoir sawtooth (va_busy, dip_mv; R9) | - | 19.9 mV | ff_hot, code 15 | 17.2 to 19.9 mV | extracted array | printed |
-| va_tap_error (va_settle at 1.08 V, project row, R7) | <= 3 mV | 14.4 mV | fs_hot, code 15 | 6.4 to 14.4 mV | extracted array (load) | missed, out of reach, pending |
-| seq_phase_errors (seq_phases, project row, R4) | 0 | 0 of 53 checks (smallest pair margin 0.243 ns) | ff_hot | - | schematic | met |
-| model_snm_agreement (model, 5 fixed seeds at each corner): the model's read SNM of a die, from its nominal curves and that die's device draws, against the transistors' snm_read of the same die in the same run | <= 15 mV | 1.38 mV | ss_cold, sample 3 | 0.005 to 1.38 mV (25 dies) | model against extracted cell | met |
+| supply_current (supply): VDD and VREF, read/write at 50 MHz | <= 250 uA | 224.6 uA | tt | - | extracted array | met |
+| sequencer alone (supply, seq_idd_ua; R5) | ~90 uA budget | 103.8 uA | tt | - | schematic (kit cells) | over budget, pending |
+| core alone / VREF (supply, core_idd_ua / vref_ua) | - | 119.0 uA / 1.84 uA | tt | - | extracted array | printed |
+| va_phase_margin (va_loop, codes 0 and 15) | >= 55 deg | 79.6 deg | ff_hot | 79.6 to 82.4 deg | extracted array (load) | met |
+| va_loop_op_cells / op_va / op_tail (va_loop, project rows): cells off the checkerboard at Newton's operating point, Va and tail shift against a 15 us transient | 0 / 0.5 mV / 1 % | 0 / 0.0004 mV / 0.0004 % | tt / ff_hot | 0; 0.0001 to 0.0004 mV; 0.00004 to 0.0004 % | extracted array (load) | met |
+| va_settle_up (va_settle) | <= 1000 ns | 433 ns | fs_hot | 299 to 433 ns | extracted array (load) | met |
+| va_settle_down (va_settle) | <= 1000 ns | 492 ns | fs_hot | 365 to 492 ns | extracted array (load) | met |
+| va_startup (va_startup) | <= 10 us | 2.02 us | ss_cold | 1.38 to 2.02 us | extracted array (load) | met |
+| va_busy_drop (va_busy, project row, R1/S3) | <= 40 mV | 37.5 mV | ff_hot | 30.2 to 37.5 mV | extracted array | met |
+| reservoir sawtooth (va_busy, dip_mv; R9) | - | 21.0 mV | ff_hot | 18.0 to 21.0 mV | extracted array | printed |
+| va_tap_error (va_settle at 1.08 V, project row, R7) | <= 3 mV | 12.1 mV | fs_hot, code 15 | 5.5 to 12.1 mV | extracted array (load) | missed, out of reach, pending |
+| seq_phase_errors (seq_phases, project row, R4) | 0 | 0 of 53 checks (smallest pair margin 0.224 ns) | ff_hot | - | schematic | met |
+| model_snm_agreement (model, 5 fixed seeds at each corner): the model's read SNM of a die, from its nominal curves and that die's device draws, against the transistors' snm_read of the same die in the same run | <= 15 mV | 1.51 mV | sf_cold, sample 1 | 0.016 to 1.51 mV (25 dies) | model against extracted cell | met |
 | model_sense_offset0 (model, project row): the sense amplifier's nominal offset | <= 3 mV | 0.018 mV | tt | 0.006 to 0.018 mV | model (schematic senseamp) | met |
-| sense amplifier offset sigma (model, sense_offset_mv; plan budget) | 12 mV budget | 11.6 mV | fs_hot | 9.9 to 11.6 mV | model (schematic senseamp) | printed, within budget |
-| read SNM, write margin, bit failures (model, nominal cell at the corner's code, 1.08 V) | - | SNM 181.9 mV (fs_hot), WM 479.2 mV (sf_cold), P_macro 8e-43 (fs_hot) | - | window of passing codes 0 to 15 at every corner | model | printed |
-| production_trim (production, 3 dies at tt, 1.08 V, 27 C): bits in error at the chosen code | 0 | 0 (code 7 on each die, window 0 to 15) | tt | 8.1 to 8.6 minutes a die | extracted array | met |
+| sense amplifier offset sigma (model, sense_offset_mv; plan budget) | 12 mV budget | 11.6 mV | fs_hot | 9.8 to 11.6 mV | model (schematic senseamp) | printed, within budget |
+| read SNM, write margin, bit failures (model, nominal cell at the corner's code, 1.08 V) | - | SNM 181.9 mV (fs_hot), WM 478.5 mV (sf_cold), P_macro 8e-43 (fs_hot) | - | window of passing codes 0 to 15 at four corners, 1 to 15 at ss_cold (doc/failures.md, entry 55) | model | printed |
+| the model's write margin of a die against the transistors' write_margin of the same die (model, wm_error_mv, 25 fixed-seed dies) | - | 78.0 mV | tt, sample 4 | 1.6 to 78.0 mV | model against extracted cell | printed, pending (model_write_margin) |
+| production_trim (production, 3 dies at tt, 1.08 V, 27 C): bits in error at the chosen code | 0 | 0 (code 7 on each die, window 0 to 15) | tt | 8.0 to 8.1 minutes a die | extracted array | met |
 | logic_bench (logic_bench): failed checks of the sequencer against its reference model | 0 | 0 of 59,621 (27,254 pair checks) | - | - | RTL in Icarus | met |
 | logic_reset (logic_reset): outputs unknown after reset | 0 | 0 of 26 | - | - | RTL in Icarus | met |
-| logic_route (logic_flow): violations after detailed routing | 0 | 0 | - | - | OpenROAD flow, 137 cells | met |
-| logic_setup_slack / logic_hold_slack (logic_flow, slow and fast corners, 5% derate) | >= 0 ns | 0.029 / 0.048 ns | slow / fast | - | routed, extracted parasitics | met |
+| logic_route (logic_flow): violations after detailed routing | 0 | 0 | - | - | OpenROAD flow, 133 cells | met |
+| logic_setup_slack / logic_hold_slack (logic_flow, slow and fast corners, 5% derate) | >= 0 ns | 0.041 / 0.060 ns | slow / fast | - | routed, extracted parasitics | met |
 
 Drawn cells (signoff/bitcell.toml, signoff/array.toml, same CI run): DRC 0
 errors (the kit's KLayout deck) and LVS match for bitcell, rowhdr and
@@ -140,23 +141,23 @@ yet drawn, and the sequencer's cells at their Liberty area):
 | bitcell | 9.86 (extent 3.09 x 3.19 um; pitch 2.61 x 2.92 um = 7.62 um2) | signoff's bitcell.area_um2, extracted layout |
 | rowhdr | 34.26 (pitch 10.43 x 2.92 um) | signoff's rowhdr.area_um2, extracted layout |
 | array16x16 (256 cells, 16 headers) | 2,481.8 | signoff's array16x16.area_um2, extracted layout |
-| other blocks: MOS gate area (W x L) | 2,713.9 | make area, schematics |
+| other blocks: MOS gate area (W x L) | 2,111.4 | make area, schematics |
 | other blocks: rppd resistors | 2,231.0 | make area, schematics |
-| va_res: MIM reservoir | 9,604.0 | make area, schematic |
-| korva_seq: sequencer cells | 1,776.3 | make area, Liberty areas of the synthesised cells |
-| macro estimate, side by side | 18,807 | make area (9,203 without the MIM) |
-| macro estimate, the plan's floor plan | 11,380 | make area: 7,427 of blocks under the MIM, a strip of 2,177 for the rest of it |
+| va_res: MIM reservoir (15 tiles) | 9,003.8 | make area, schematic |
+| korva_seq: sequencer cells | 1,700.1 | make area, Liberty areas of the synthesised cells |
+| macro estimate, side by side | 17,528 | make area (8,524 without the MIM) |
+| macro estimate, the plan's floor plan | 10,704 | make area: 6,824 of blocks under the MIM, a strip of 2,180 for the rest of it |
 | plan (R9) | 15,000 | architecture, Budgets |
 
 The plan's floor plan (architecture, Budgets: Area; R9) tiles the MIM
 reservoir (Metal5 to TopMetal1) over every block but the sequencer, whose top
 metals carry the flow's grid; the drawn array is wired at Metal3 and below.
-Laid out so, the estimate is 11,380 um2, inside the plan's 15,000: the blocks
-under the MIM (array, columns, decoder, string, OTA: 7,427 um2) hold 7,427 of
-its 9,604 um2 and the rest goes in a strip of its own. The blocks not yet
+Laid out so, the estimate is 10,704 um2, inside the plan's 15,000: the blocks
+under the MIM (array, columns, decoder, string, OTA: 6,824 um2) hold that
+much of its 9,004 um2 and the rest goes in a strip of its own. The blocks not yet
 drawn enter at their device areas, a lower bound of what they will take
-drawn; at twice their device area, the estimate would be 14,148 um2 (the MIM
-then fully over them). Side by side, the MIM beside every block, it is 18,807.
+drawn; at twice their device area, the estimate would be 12,867 um2 (the MIM
+then fully over them). Side by side, the MIM beside every block, it is 17,528.
 
 ![array16x16, drawn](doc/array16x16.png)
 
@@ -172,8 +173,9 @@ moved to 1.08 V and 27 C): per die, its device shifts read from the
 confirmation's own netlist, the model's window of codes where every cell
 reads and writes, the middle of that window, and one confirmation on
 transistors (the die's core writing and reading its three weakest rows; no
-bit in error on any of the 15 dies, runs of 2026-12-26; 8.8 to 13.3
-minutes a die with ten dies sharing eight cores, 8.1 to 8.6 in the CI run).
+bit in error on any of the 15 dies, runs of 2026-12-26, two processes'
+three dies at a time (`-j 3`, typed by `trim/production.py table --no-run
+--jobs 3`); 7.5 to 9.3 minutes a die, 8.0 to 8.1 in the CI run).
 The process's code
 is the middle of the window that its three dies share:
 
@@ -249,34 +251,32 @@ layout-png`, `make model-table` (the model over code and supply), `make trim`
 ## Minutes per bench
 
 Measured in the CI run of 2026-12-26 whose figures fill the results table:
-62 minutes in all (signoff's spec check of signoff/korva.toml 3184 s, its
-faults check 423 s), the wall time of each run (an ngspice deck from its
+62 minutes in all (signoff's spec check of signoff/korva.toml 3162 s, its
+faults check 463 s), the wall time of each run (an ngspice deck from its
 creation to its log's last write; a command bench from its command line to
-its log's last write). `make crossings` ran beside it at the lowest
-priority (load about 27 on eight cores), so each run is somewhat slower than
-it would be with the machine to itself.
+its log's last write).
 
 | bench | runs | minutes per run | longest |
 |---|---|---|---|
-| pattern | 6 (five corners, tt at 0.96 V) | 20.7 to 22.6 | ss_cold, 22.6 |
-| va_busy | 5 | 9.2 to 10.6 | tt, 10.6 |
-| seq_phases | 1 (ff_hot) | 9.2 | - |
-| production | 3 dies at tt | 8.1 to 8.6 | - |
-| supply | 1 | 7.3 | tt |
-| va_loop | 5 | 5.1 to 6.4 | tt, 6.4 |
-| va_startup | 5 | 1.4 to 6.4 | ss_cold, 6.4 |
-| model | 30 (each corner, and 5 fixed seeds at each) | 1.3 to 3.3 | ff_hot, 3.3 |
-| va_settle | 10 (five corners, each also at 1.08 V) | 1.7 to 2.4 | ss_cold at 1.08 V, 2.4 |
-| bitline_split | 10 (five corners, -40 and 105 C) | 1.4 to 1.8 | ss_cold at -40 C, 1.8 |
-| logic_flow | 1 | 1.3 | - |
-| retention | 5 | 0.6 to 0.9 | sf_cold, 0.9 |
+| pattern | 6 (five corners, tt at 0.96 V) | 19.8 to 21.7 | ss_cold, 21.7 |
+| va_busy | 5 | 8.6 to 9.8 | tt, 9.8 |
+| seq_phases | 1 (ff_hot) | 9.0 | - |
+| production | 3 dies at tt | 8.0 to 8.1 | - |
+| supply | 1 | 6.9 | tt |
+| va_loop | 5 | 5.4 to 6.8 | tt, 6.8 |
+| va_startup | 5 | 1.6 to 7.0 | ss_cold, 7.0 |
+| model | 30 (each corner, and 5 fixed seeds at each) | 1.3 to 3.3 | tt, 3.3 |
+| va_settle | 10 (five corners, each also at 1.08 V) | 1.7 to 2.2 | ff_hot, 2.2 |
+| bitline_split | 10 (five corners, -40 and 105 C) | 1.4 to 1.9 | ss_cold at -40 C, 1.9 |
+| logic_flow | 1 | 1.0 | - |
+| retention | 5 | 0.6 to 1.1 | sf_cold, 1.1 |
 | write_margin | 50 samples at tt | 0.3 to 0.4 | - |
-| snm_read | 5 corners and 50 samples at tt | 0.2 to 0.3 | - |
+| snm_read | 5 corners and 50 samples at tt | 0.2 to 0.4 | - |
 | logic_bench, logic_reset | 1 each | under 0.1 | - |
 
 The six pattern runs dominate: the whole macro with the sequencer as
 transistors, 14,000 equations, for 32 accesses. The pattern run at ss_cold
-(22.6 minutes) is over the 20 minutes that one run may take (R11), and the
+(21.7 minutes) is over the 20 minutes that one run may take (R11), and the
 whole run is over the 30 minutes aimed at; both stand in signoff/pending
 (run_minutes).
 

@@ -54,36 +54,36 @@ Each figure from the run named above; netlist: the cells that the bench simulate
 | pattern (korva) | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted array16x16 | met |
 | pattern_bits (korva) | >= 256 | bits | 256 | 256 | 256 | 256 | 256 | extracted array16x16 | met |
 | pattern_low_supply (korva) | <= 0 | bits | 0 (vdd=0.96) | - | - | - | - | extracted array16x16 | stretch |
-| snm_read (korva) | >= 120 | mV | 249.8 | 254.9 | 205.9 | 268.4 | 181.9 | extracted bitcell | met |
-| snm_read_3sigma (korva) | >= 40 | mV | 209.3 (3sigma of 50 samples); 269.1 (3sigma of 50 samples) | - | - | - | - | extracted bitcell | met |
-| snm_read_3sigma_stretch (korva) | >= 60 | mV | 209.3 (3sigma of 50 samples); 269.1 (3sigma of 50 samples) | - | - | - | - | extracted bitcell | stretch |
-| write_margin_3sigma (korva) | >= 50 | mV | 479.6 (3sigma of 50 samples); 777.6 (3sigma of 50 samples) | - | - | - | - | extracted bitcell | met |
-| bitline_split (korva) | >= 100 | mV | 684.8 (temp=-40); 760 (temp=105) | 626.4 (temp=-40); 639 (temp=105) | 846.5 (temp=-40); 922.9 (temp=105) | 617.6 (temp=-40); 647 (temp=105) | 629.5 (temp=-40); 687.1 (temp=105) | extracted array16x16 | met |
-| retention_leakage (korva) | <= 2 | uA | 0.02002 | 0.02904 | 0.6922 | 0.03399 | 0.267 | extracted array16x16 | met |
-| supply_current (korva) | <= 250 | uA | 238.9 | - | - | - | - | extracted array16x16 | met |
-| va_phase_margin (korva) | >= 55 | deg | 78.75 | 80.58 | 77.85 | 79.36 | 80.91 | extracted array16x16 | met |
-| va_settle_up (korva) | <= 1000 | ns | 341 | 383.1 | 300.8 | 326.5 | 466 | extracted array16x16 | met |
-| va_settle_down (korva) | <= 1000 | ns | 422.2 | 480.9 | 367.7 | 403.6 | 517.5 | extracted array16x16 | met |
-| va_startup (korva) | <= 10 | us | 1.735 | 2.279 | 1.445 | 1.9 | 2.204 | extracted array16x16 | met |
-| model_snm_agreement (korva) | <= 15 | mV | 0.0994 (sample 1); 0.0351 (sample 2); 0.1102 (sample 3); 0.4384 (sample 4); 0.03 (sample 5) | 0.1492 (sample 1); 0.3909 (sample 2); 1.385 (sample 3); 1.333 (sample 4); 0.1617 (sample 5) | 0.0053 (sample 1); 0.1922 (sample 2); 0.2522 (sample 3); 0.3323 (sample 4); 0.0307 (sample 5) | 0.043 (sample 1); 0.0709 (sample 2); 0.6839 (sample 3); 1.015 (sample 4); 0.0454 (sample 5) | 0.1314 (sample 1); 0.0468 (sample 2); 0.0228 (sample 3); 0.2734 (sample 4); 0.0223 (sample 5) | model (its block runs: extracted array16x16, bitcell) | met |
+| snm_read (korva) | >= 120 | mV | 249.8 | 255.2 | 205.9 | 268.4 | 181.8 | extracted bitcell | met |
+| snm_read_3sigma (korva) | >= 40 | mV | 208.8 (3sigma of 50 samples); 273.5 (3sigma of 50 samples) | - | - | - | - | extracted bitcell | met |
+| snm_read_3sigma_stretch (korva) | >= 60 | mV | 208.8 (3sigma of 50 samples); 273.5 (3sigma of 50 samples) | - | - | - | - | extracted bitcell | stretch |
+| write_margin_3sigma (korva) | >= 50 | mV | 479.9 (3sigma of 50 samples); 772.3 (3sigma of 50 samples) | - | - | - | - | extracted bitcell | met |
+| bitline_split (korva) | >= 100 | mV | 684.8 (temp=-40); 760.1 (temp=105) | 619.6 (temp=-40); 634.3 (temp=105) | 846.5 (temp=-40); 922.9 (temp=105) | 617.7 (temp=-40); 647.1 (temp=105) | 629.4 (temp=-40); 687.1 (temp=105) | extracted array16x16 | met |
+| retention_leakage (korva) | <= 2 | uA | 0.01863 | 0.02582 | 0.6911 | 0.03182 | 0.2672 | extracted array16x16 | met |
+| supply_current (korva) | <= 250 | uA | 224.6 | - | - | - | - | extracted array16x16 | met |
+| va_phase_margin (korva) | >= 55 | deg | 80.4 | 81.8 | 79.55 | 81.03 | 82.37 | extracted array16x16 | met |
+| va_settle_up (korva) | <= 1000 | ns | 338.4 | 378.7 | 299.4 | 323.7 | 432.7 | extracted array16x16 | met |
+| va_settle_down (korva) | <= 1000 | ns | 417.7 | 474.8 | 364.8 | 399.4 | 492 | extracted array16x16 | met |
+| va_startup (korva) | <= 10 | us | 1.571 | 2.016 | 1.378 | 1.695 | 1.787 | extracted array16x16 | met |
+| model_snm_agreement (korva) | <= 15 | mV | 1.171 (sample 1); 0.0318 (sample 2); 0.184 (sample 3); 0.1133 (sample 4); 0.0159 (sample 5) | 0.906 (sample 1); 0.0934 (sample 2); 0.7651 (sample 3); 0.0357 (sample 4); 0.1739 (sample 5) | 1.061 (sample 1); 0.0662 (sample 2); 0.0642 (sample 3); 0.0415 (sample 4); 0.3096 (sample 5) | 1.512 (sample 1); 0.024 (sample 2); 0.494 (sample 3); 0.1368 (sample 4); 0.0688 (sample 5) | 1.015 (sample 1); 0.0376 (sample 2); 0.1276 (sample 3); 0.088 (sample 4); 0.0208 (sample 5) | model (its block runs: extracted array16x16, bitcell) | met |
 | production_trim (korva) | <= 0 | bits | 0 (temp=27 vdd=1.08 sample 1); 0 (temp=27 vdd=1.08 sample 2); 0 (temp=27 vdd=1.08 sample 3) | - | - | - | - | extracted array16x16, bitcell, rowhdr | met |
 | logic_bench (korva) | <= 0 | checks | 0 | - | - | - | - | RTL in Icarus | met |
 | logic_reset (korva) | <= 0 | outputs | 0 | - | - | - | - | RTL in Icarus | met |
 | logic_route (korva) | <= 0 | violations | 0 | - | - | - | - | routed sequencer (OpenROAD) | met |
-| logic_setup_slack (korva) | >= 0 | ns | 0.0288 | - | - | - | - | routed sequencer (OpenROAD) | met |
-| logic_hold_slack (korva) | >= 0 | ns | 0.0478 | - | - | - | - | routed sequencer (OpenROAD) | met |
+| logic_setup_slack (korva) | >= 0 | ns | 0.0405 | - | - | - | - | routed sequencer (OpenROAD) | met |
+| logic_hold_slack (korva) | >= 0 | ns | 0.0603 | - | - | - | - | routed sequencer (OpenROAD) | met |
 | pattern_wordlines (korva) | <= 0 | accesses | 0 | 0 | 0 | 0 | 0 | extracted array16x16 | met |
 | pattern_row_supply (korva) | <= 0 | accesses | 0 | 0 | 0 | 0 | 0 | extracted array16x16 | met |
-| va_busy_drop (korva) | <= 40 | mV | 33.13 | 29.04 | 36.45 | 30.52 | 33.72 | extracted array16x16 | met |
-| va_tap_error (korva) | <= 3 | mV | 8.751 (vdd=1.08) | 10.09 (vdd=1.08) | 6.373 (vdd=1.08) | 7.542 (vdd=1.08) | 14.43 (vdd=1.08) | extracted array16x16 | missed |
+| va_busy_drop (korva) | <= 40 | mV | 34.07 | 30.19 | 37.51 | 31.52 | 35.07 | extracted array16x16 | met |
+| va_tap_error (korva) | <= 3 | mV | 8.229 (vdd=1.08) | 9.863 (vdd=1.08) | 5.509 (vdd=1.08) | 7.353 (vdd=1.08) | 12.1 (vdd=1.08) | extracted array16x16 | missed |
 | va_loop_op_cells (korva) | <= 0 | cells | 0 | 0 | 0 | 0 | 0 | extracted array16x16 | met |
-| va_loop_op_va (korva) | <= 0.5 | mV | 0.0001 | 0.0004 | 0.0001 | 0.0001 | 0.0005 | extracted array16x16 | met |
-| va_loop_op_tail (korva) | <= 1 | % | 4.564e-05 | 5.574e-05 | 0.0003769 | 2.466e-05 | 4.248e-05 | extracted array16x16 | met |
+| va_loop_op_va (korva) | <= 0.5 | mV | 0.0004 | 0.0003 | 0.0003 | 0.0001 | 0.0004 | extracted array16x16 | met |
+| va_loop_op_tail (korva) | <= 1 | % | 5.602e-05 | 4.09e-05 | 0.0003843 | 7.647e-05 | 4.19e-05 | extracted array16x16 | met |
 | seq_phase_errors (korva) | <= 0 | checks | - | - | 0 | - | - | extracted array16x16 | met |
 | pattern_start (korva) | <= 0 | cells | 0 | 0 | 0 | 0 | 0 | extracted array16x16 | met |
 | model_sense_offset0 (korva) | <= 3 | mV | 0.0183 | 0.0061 | 0.0061 | 0.0061 | 0.0061 | model (its block runs: extracted array16x16, bitcell) | met |
-| snm_read (bitcell) | >= 120 | mV | 249.8 | 254.9 | 205.9 | 268.4 | 181.9 | extracted bitcell, sg13g2_inv_1 | met |
-| retention_leakage (array) | <= 2 | uA | 0.004313 | 0.0001313 | 0.6531 | 0.0005696 | 0.2338 | extracted array16x16, sg13g2_inv_1 | met |
+| snm_read (bitcell) | >= 120 | mV | 249.8 | 255.2 | 205.9 | 268.4 | 181.8 | extracted bitcell, sg13g2_inv_1 | met |
+| retention_leakage (array) | <= 2 | uA | 0.004313 | 0.0001259 | 0.6531 | 0.0005696 | 0.2338 | extracted array16x16, sg13g2_inv_1 | met |
 
 ## Area, supply and leakage
 
@@ -93,9 +93,9 @@ Each figure from the run named above; netlist: the cells that the bench simulate
 | rowhdr | 34.26 um2 | same |
 | array16x16 (256 cells, 16 row headers) | 2,481.8 um2 | same |
 | macro, estimated | see README, Area (`make area`) | drawn array plus the other blocks' device and MIM areas |
-| supply current, VDD and VREF, reads and writes at 50 MHz, tt | 238.9 uA | supply (run of 2026-12-26, extracted array) |
-| of it: sequencer / core / VREF | 116.0 / 121.1 / 1.85 uA | same |
-| retention leakage, worst corner | 0.692 uA at ff_hot | retention (run of 2026-12-26, extracted array) |
+| supply current, VDD and VREF, reads and writes at 50 MHz, tt | 224.6 uA | supply (run of 2026-12-26, extracted array) |
+| of it: sequencer / core / VREF | 103.8 / 119.0 / 1.84 uA | same |
+| retention leakage, worst corner | 0.691 uA at ff_hot | retention (run of 2026-12-26, extracted array) |
 
 ## Trim
 
@@ -104,7 +104,7 @@ The code of each process comes from the production procedure on three dies (`mak
 | process | code (production) | common window of its three dies (model) | sweep code | sweep window (transistors) |
 |---|---|---|---|---|
 | tt | 7 | 0 to 15 | 7 | 0 to 15 |
-| ss | 8 | 1 to 15 | 7 | 0 to 15 |
+| ss | 7 | 0 to 15 | 7 | 0 to 15 |
 | ff | 7 | 0 to 15 | 7 | 0 to 15 |
 | sf | 7 | 0 to 15 | 7 | 0 to 15 |
 | fs | 7 | 0 to 15 | 7 | 0 to 15 |
@@ -131,12 +131,11 @@ The code of each process comes from the production procedure on three dies (`mak
 
 From signoff/pending: each open item with its best figure.
 
-- **korva:spec:va_tap_error**: R7, out of reach within the fixed topology: Va - tap at idle is -14.4 mV at fs_hot, code 15, 1.08 V (limit 3 mV; 6.4 to 14.4 mV over the five corners, va_settle with the extracted array as load, CI run of 2026-12-26); the specification fixes a five-transistor NMOS-input OTA (no cascode, no second stage), and the four sizings tried within it are recorded in the row's out_of_reach and in doc/failures.md (entries 6 and 10)
+- **korva:spec:va_tap_error**: R7, out of reach within the fixed topology: Va - tap at idle is -12.1 mV at fs_hot, code 15, 1.08 V (limit 3 mV; 5.5 to 12.1 mV over the five corners, va_settle with the extracted array as load, CI run of 2026-12-26); the specification fixes a five-transistor NMOS-input OTA (no cascode, no second stage), and the five sizings tried within it are recorded in the row's out_of_reach and in doc/failures.md (entries 6 and 10)
 - **korva:faults:access_wide**: the planted fault (access devices at the pull-down's width, beta 1) leaves read SNM at 147 mV at fs_hot, above 120 mV: the design holds it, so snm_read can't catch it; access_two_fingers is caught
-- **macro_area**: the macro's estimated area is 18,807 um2 against the plan's 15,000 um2 (R9): drawn array 2,482 um2 (build/layout/array16x16.gds), the other blocks' MOS gate 2,714, rppd 2,231, MIM 9,604 and sequencer cells 1,776 um2 (make area, layout/area.py, summed side by side); with the MIM reservoir stacked over the analog blocks as the plan places it, about 9,200 um2 plus the MIM's part that no block covers; the MIM's 9,604 um2 (C >= Q / (0.9 x 25 mV) at bcs) dominates
-- **seq_current**: the sequencer draws 116.0 uA at tt (supply, seq_idd_ua, CI run of 2026-12-26) against its ~90 uA budget (R5); the macro's supply row is met at 238.9 uA. The transistor benches simulate Yosys's 59-cell netlist (build/seq), not the routed block of logic_flow (137 cells: its clock tree, hold and input buffers), so its current and seq_phases leave those 78 cells out
-- **ota_area**: the Va buffer's devices and bias resistor take about 3,700 um2 of gate and resistor (sum of W x L from xschem/va_ota.sch, not drawn) against its ~400 um2 budget; it sits under the MIM reservoir
-- **run_minutes**: the pattern run at ss_cold took 22.6 minutes in the CI run of 2026-12-26 (22.3 in the CI run of 2026-12-25 that had the machine to itself), over the 20 minutes one run may take (R11); the whole CI run took 62 minutes (53 alone on 2026-12-25) against the 30 aimed at, the pattern runs, the 30 model runs and the three production dies most of it; tried so far: KLU, a settled start, one analysis a run (doc/failures.md, entries 11 and 14)
-- **model_write_margin**: the model's write margin adds each device's own response: within 18 mV of the transistors at sf_cold but 3 to 245 mV off at the other corners (below the transistors in 25 of 30 tt dies). Where the cell at a level writes with no pull (the nominal margin equals the level: code 0 at Va - 40 mV), each device's shift alone makes it bistable, a drop of 114 to 231 mV, and the model adds those drops: in make trim, cell (13, 1) of ss die 1 reads a write margin of 0 at code 0 (transistor sweep without mismatch: 701.8 mV), so the procedure's window there starts at code 1 and ss takes code 8 against the sweep's 7 (trim/codes.spice; the die confirms at code 8 with no bit in error); no row judges the model's write margin
+- **seq_current**: the sequencer draws 103.8 uA at tt (supply, seq_idd_ua, CI run of 2026-12-26, schematic) against its ~90 uA budget (R5), after three recorded attempts (doc/attempts/seq_current_1.md to _3.md: smaller drivers 113.4, a Gray-code phase counter 103.9, kept; SAE in PRE_N's delay 102.5, not kept: SAE/PRE_N margin 0.066 ns at ff_hot); what the architecture fixes (the eight free-running flops, the ADDR/WE and DIN registers, the clock gates, the falling-edge clock inverter and the controls' load charge) draws 91.5 uA; the macro's supply row is met. The transistor benches simulate Yosys's 54-cell netlist (build/seq), not the routed block of logic_flow (133 cells: its clock tree, hold and input buffers), so its current and seq_phases leave those 79 cells out
+- **ota_area**: the Va buffer's devices and bias resistor take 3,073 um2 of gate and resistor (sum of W x L from xschem/va_ota.sch, not drawn) against its ~400 um2 budget: pair 600, mirror 960, tail and reference 446, Rb 1,067; after three recorded attempts (doc/attempts/ota_area_1.md to _3.md): Rb is held by the 1 uA reference (R8), the tail's units by their mismatch, the mirror by va_startup at ff_hot (Va 9.06 mV above its tap against 10) and va_tap_error, the pair by va_busy_drop; it sits under the MIM reservoir
+- **run_minutes**: the pattern run at ss_cold took 21.7 minutes in the last CI run of 2026-12-26 (22.6 in the one before it; 22.3 in the CI run of 2026-12-25 that had the machine to itself), over the 20 minutes one run may take (R11); the whole CI run took 62 minutes (53 alone on 2026-12-25) against the 30 aimed at, the pattern runs, the 30 model runs and the three production dies most of it; three recorded attempts: KLU, the cells from .nodeset (dropped), one analysis a run (doc/attempts/run_minutes_1.md to _3.md; doc/failures.md, entries 11 and 14)
+- **model_write_margin**: the model's write margin is 1.6 to 78.0 mV off the transistors' write_margin of the same die (the model bench's 25 fixed-seed dies, five at each corner, CI run of 2026-12-26; largest at tt die 4), against the 15 mV that model_snm_agreement holds the read SNM to; no row judges it. Three recorded attempts (doc/attempts/model_write_margin_1.md to _3.md): each device's response added (3 to 245 mV off; a false failure moved ss to code 8), one net imbalance (kept), the imbalance fitted on the small shifts (worse). Part of the gap is the write_margin bench's ramp, which reads up to 27 mV low near the cell's fold (doc/failures.md, entry 52). Its bit-failure tail takes the write margin's sigma from one device's +-sigma runs, which near the edge of bistability are steps: at ss_cold (-40 C, 1.08 V), code 0, sigma 115 mV against a 672 mV margin puts P_macro at 1.1e-6, so the model's window at that corner is 1 to 15 (0 to 15 at the other four; the production windows at 27 C are 0 to 15 for every die, trim/codes.spice) (doc/failures.md, entry 55)
 - **values_netlist_label**: tool: signoff's spec/values.csv marks every row of signoff/korva.toml "schematic" although the benches that hold the bitcell or array16x16 simulate them extracted (each run's cells.spice opens with "array16x16, extracted by Magic"); README's results table says which netlist each row simulates
 - **kit_deck_gaps**: tool: signoff's drc runs the kit's KLayout deck, which, as read (rule_decks/feol/7_2_latchup.drc; its separation checks with shielding on), passes an N+ area that merely touches its ties grown by a 20 um octagon (a far end may lie up to 21.6 um off) and may let a wide line's own edges screen a gap to another wide line; neither was run against the deck on a planted case. layout/rules.py (make rules, in make test) holds LU.b to a Euclidean 20 um and measures the wide-metal spaces without shielding: 0 violations on bitcell, rowhdr and array16x16

@@ -429,3 +429,21 @@ line says otherwise.
     snm_read within the corners' reltol of 1e-3 (0.75 mV), write_margin
     within 1e-4. Fix: the check allows 0.75 mV (trim/sweep.py, same_va),
     still far inside the 10 mV between two codes; tests/test_sweep.py.
+55. **The model's window at ss_cold starts at code 1.** In the CI run of
+    2026-12-26 the model bench at ss_cold (-40 C, 1.08 V) put P_macro at
+    code 0 at 1.1e-6, over the 1e-6 that passes a code: the write margin,
+    672 mV, with a sigma of 115 mV. The tail's sigma comes from each
+    device's runs at +-sigma, and near the edge of bistability one device's
+    shift either leaves the margin or drops it by a step of 100 mV and more
+    (entry 51), so the linear sigma is far wider than the margin's spread
+    (19 mV over 50 transistor samples at ss_cold, code 7, doc/mismatch.md).
+    Not fixed: the production windows at 27 C are 0 to 15 for all 15 dies,
+    and no row judges the corner's window (signoff/pending,
+    model_write_margin).
+56. **signoff notes that va_startup's operating point converged only by
+    ngspice's transient fallback.** The run starts from the operating point
+    with every source at 0 V and each cell holding 20 mV on its 1 node
+    (benches/va_startup.sp); the note stood in the CI run of 2026-12-26.
+    Not changed: the supply and reference then ramp from 0 over 1 us, and
+    the deck's own checks (ready_us, end_error_mv) judge the end of the
+    run, 1.4 to 2.0 us after its start.
