@@ -139,3 +139,4 @@ From signoff/pending: each open item with its best figure.
 - **model_write_margin**: the model's write margin is 1.6 to 78.0 mV off the transistors' write_margin of the same die (the model bench's 25 fixed-seed dies, five at each corner, CI run of 2026-12-26; largest at tt die 4), against the 15 mV that model_snm_agreement holds the read SNM to; no row judges it. Three recorded attempts (doc/attempts/model_write_margin_1.md to _3.md): each device's response added (3 to 245 mV off; a false failure moved ss to code 8), one net imbalance (kept), the imbalance fitted on the small shifts (worse). Part of the gap is the write_margin bench's ramp, which reads up to 27 mV low near the cell's fold (doc/failures.md, entry 52). Its bit-failure tail takes the write margin's sigma from one device's +-sigma runs, which near the edge of bistability are steps: at ss_cold (-40 C, 1.08 V), code 0, sigma 115 mV against a 672 mV margin puts P_macro at 1.1e-6, so the model's window at that corner is 1 to 15 (0 to 15 at the other four; the production windows at 27 C are 0 to 15 for every die, trim/codes.spice) (doc/failures.md, entry 55)
 - **values_netlist_label**: tool: signoff's spec/values.csv marks every row of signoff/korva.toml "schematic" although the benches that hold the bitcell or array16x16 simulate them extracted (each run's cells.spice opens with "array16x16, extracted by Magic"); README's results table says which netlist each row simulates
 - **kit_deck_gaps**: tool: signoff's drc runs the kit's KLayout deck, which, as read (rule_decks/feol/7_2_latchup.drc; its separation checks with shielding on), passes an N+ area that merely touches its ties grown by a 20 um octagon (a far end may lie up to 21.6 um off) and may let a wide line's own edges screen a gap to another wide line; neither was run against the deck on a planted case. layout/rules.py (make rules, in make test) holds LU.b to a Euclidean 20 um and measures the wide-metal spaces without shielding: 0 violations on bitcell, rowhdr and array16x16
+- **plan_va_ota_row**: the plan's va_ota row (architecture, Blocks) still names the built buffer as pair 120/2.5, mirror 400/1.5 and 100 tail units, Va - tap 14.4 mV; built now: pair 120/2.5, mirror 400/1.2, 98 tail units of 1.5/3 um, Va - tap 12.1 mV at fs_hot (CI run of 2026-12-26; xschem/va_ota.sch); the plan is outside the project's files
