@@ -48,5 +48,8 @@ Result: kept. The busy drop stays at or under 37.5 mV at every corner
 (2.5 mV under its 40), the sawtooth at ff_hot is 21.0 mV (4.0 mV under
 R9's 25), and the phase margin at ff_hot reads 79.6 deg with the unity-gain
 frequency at 4.08 MHz (3.88 MHz with 16 tiles). The MIM falls from 9,604 to 9,004 um2 and
-the macro's estimate from 18,205 to 17,604 um2 (`make area`), still over the
-plan's 15,000 um2.
+the macro's estimate side by side from 18,205 to 17,604 um2 (`make area`, the
+OTA of attempt 3 included), over the plan's 15,000 um2; with the MIM over
+every block but the sequencer, as the plan places it, the estimate is
+10,704 um2 (layout/area.py's floor plan, the sequencer's cells as of the
+Gray-code counter; README, Area).
