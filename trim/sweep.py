@@ -57,10 +57,9 @@ SNM_MIN = 120.0  # mV, the specification's read SNM after trim
 WM_MIN = 50.0    # mV, the specification's write margin (its 3-sigma limit, taken without mismatch)
 BUSY_MV = 40     # mV below idle Va: the busy level that both benches also take (R1)
 JOBS = 3
-# mV: snm_read and write_margin each find Va at va_gen's operating point in their own
-# run, snm_read within the corners' reltol of 1e-3 (0.75 mV at 0.75 V), write_margin
-# within its own 1e-4; two runs at one code agree within this, and codes lie 10 mV apart
-VA_AGREE_MV = 0.75
+# mV: snm_read's and write_margin's Va (each va_gen's operating point in its own run)
+# must agree within this to count as one code's pair of runs
+VA_AGREE_MV = 0.01
 
 
 class SweepError(Exception):
@@ -69,7 +68,7 @@ class SweepError(Exception):
 
 def same_va(snm_va_mv, wm_va_mv):
     """Whether snm_read's and write_margin's Va (mV) are one operating point: within
-    VA_AGREE_MV, well inside the 10 mV between two codes."""
+    VA_AGREE_MV."""
     return abs(snm_va_mv - wm_va_mv) <= VA_AGREE_MV
 
 

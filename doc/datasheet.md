@@ -140,3 +140,4 @@ From signoff/pending: each open item with its best figure.
 - **values_netlist_label**: tool: signoff's spec/values.csv marks every row of signoff/korva.toml "schematic" although the benches that hold the bitcell or array16x16 simulate them extracted (each run's cells.spice opens with "array16x16, extracted by Magic"); README's results table says which netlist each row simulates
 - **kit_deck_gaps**: tool: signoff's drc runs the kit's KLayout deck, which, as read (rule_decks/feol/7_2_latchup.drc; its separation checks with shielding on), passes an N+ area that merely touches its ties grown by a 20 um octagon (a far end may lie up to 21.6 um off) and may let a wide line's own edges screen a gap to another wide line; neither was run against the deck on a planted case. layout/rules.py (make rules, in make test) holds LU.b to a Euclidean 20 um and measures the wide-metal spaces without shielding: 0 violations on bitcell, rowhdr and array16x16
 - **plan_va_ota_row**: the plan's va_ota row (architecture, Blocks) still names the built buffer as pair 120/2.5, mirror 400/1.5 and 100 tail units, Va - tap 14.4 mV; built now: pair 120/2.5, mirror 400/1.2, 98 tail units of 1.5/3 um, Va - tap 12.1 mV at fs_hot (CI run of 2026-12-26; xschem/va_ota.sch); the plan is outside the project's files
+- **trim_sweep_va**: `make trim-sweep` on the final design stops at its check that snm_read and write_margin ran at one Va (0.01 mV): at ss, code 1, 751.68 against 751.66 mV (2026-12-26), each bench's va_gen operating point at its own reltol (1e-3 and 1e-4); doc/trim_sweep.md is the sweep of 2026-12-25 on the design before the Va buffer's resizing and the 15-tile reservoir (doc/failures.md, entry 54)

@@ -422,13 +422,18 @@ line says otherwise.
     kept at 22 units; the tail's area came from its units' length instead
     (1.5/3 um, attempt 2) and the mirror's (400/1.2 um, attempt 3), 3,073
     um2 in all (doc/attempts/ota_area_1.md to _3.md).
-54. **`make trim-sweep` stopped on two runs' Va 0.02 mV apart.** At ss,
-    code 1, snm_read put Va at 751.68 mV and write_margin at 751.66 mV;
-    the sweep's check that the two benches ran at one code allowed 0.01 mV.
-    Cause: each bench finds Va at va_gen's operating point in its own run,
-    snm_read within the corners' reltol of 1e-3 (0.75 mV), write_margin
-    within 1e-4. Fix: the check allows 0.75 mV (trim/sweep.py, same_va),
-    still far inside the 10 mV between two codes; tests/test_sweep.py.
+54. **`make trim-sweep` stopped on two runs' Va 0.02 mV apart.** On the
+    final design (2026-12-26), at ss, code 1, snm_read put Va at 751.68 mV
+    and write_margin at 751.66 mV; the sweep's check that the two benches
+    ran at one operating point allows 0.01 mV. Cause, as read from the
+    decks: each bench finds Va at va_gen's operating point in its own run,
+    snm_read at the corners' reltol of 1e-3, write_margin at its own 1e-4.
+    Not fixed: the check stands; the fix belongs in the benches (one
+    tolerance for va_gen's operating point in both), which then need their
+    rows run again. doc/trim_sweep.md stays the sweep of 2026-12-25, on the
+    design before this session's Va buffer and reservoir (signoff/pending,
+    trim_sweep_va).
+
 55. **The model's window at ss_cold starts at code 1.** In the CI run of
     2026-12-26 the model bench at ss_cold (-40 C, 1.08 V) put P_macro at
     code 0 at 1.1e-6, over the 1e-6 that passes a code: the write margin,
