@@ -51,7 +51,14 @@ rfqb s qb 1e12
 .control
 set wr_singlescale
 set wr_vecnames
+* va_gen's operating point at reltol 1e-6, as write_margin takes it, so that
+* the two benches put one Va on the cell to within microvolts (at the
+* configuration's 1e-3 the two differed by 0.02 mV, doc/failures.md, entry
+* 54); the sweeps then run at the configuration's reltol
+set reltol_run = $reltol
+option reltol=1e-6
 op
+option reltol=$reltol_run
 let va_op = v(va)
 let vdd_op = v(vdd)
 set va_set = "$&va_op"

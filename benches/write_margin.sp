@@ -61,7 +61,13 @@ xcell bl blb wl vrow vdd 0 q qb bitcell
 .control
 set wr_singlescale
 set wr_vecnames
+* va_gen's operating point at reltol 1e-6, as snm_read takes it, so that the
+* two benches put one Va on the cell to within microvolts (doc/failures.md,
+* entry 54); the transients then run at the deck's 1e-4
+set reltol_run = $reltol
+option reltol=1e-6
 op
+option reltol=$reltol_run
 let va_op = v(va)
 set va_set = "$&va_op"
 let busy_op = va_op - 0.04
