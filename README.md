@@ -187,13 +187,13 @@ is the middle of the window that its three dies share:
 The second line is `make trim-sweep` (trim/sweep.py, doc/trim_sweep.md): a
 transistor sweep of snm_read and write_margin over the 16 codes at 1.08 V and
 27 C on the extracted bitcell, a code passing when read SNM >= 120 mV and the
-write margin >= 50 mV at idle Va and at Va - 40 mV, run on 2026-12-25 on the
-design before the Va buffer's resizing and the 15-tile reservoir (on the
-final design `make trim-sweep` stops at its check that its two benches share
-one Va: signoff/pending, trim_sweep_va). The two agree at every process. (Before the model took the six shifts through one net imbalance,
-it gave one cell of ss die 1 no write margin at code 0, and ss took code 8;
-doc/failures.md, entries 47 and 51.) The corners' rows run at their process's code, held across supply and
-temperature.
+write margin >= 50 mV at idle Va and at Va - 40 mV, run on 2026-12-26 on the
+final design (both benches take va_gen's operating point at reltol 1e-6, so
+their Va agree within the sweep's 0.01 mV; doc/failures.md, entry 54). The
+two agree at every process. (Before the model took the six shifts through
+one net imbalance, it gave one cell of ss die 1 no write margin at code 0,
+and ss took code 8; doc/failures.md, entries 47 and 51.) The corners' rows
+run at their process's code, held across supply and temperature.
 
 ## Mismatch and crossings (outside CI)
 

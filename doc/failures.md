@@ -428,11 +428,11 @@ line says otherwise.
     ran at one operating point allows 0.01 mV. Cause, as read from the
     decks: each bench finds Va at va_gen's operating point in its own run,
     snm_read at the corners' reltol of 1e-3, write_margin at its own 1e-4.
-    Not fixed: the check stands; the fix belongs in the benches (one
-    tolerance for va_gen's operating point in both), which then need their
-    rows run again. doc/trim_sweep.md stays the sweep of 2026-12-25, on the
-    design before this session's Va buffer and reservoir (signoff/pending,
-    trim_sweep_va).
+    Fix: both benches take va_gen's operating point at reltol 1e-6 and
+    then run their sweeps or transients at their own reltol; at ss, code 1,
+    both then read 751.65 mV, and `make trim-sweep` ran through on the
+    final design (doc/trim_sweep.md, 2026-12-26; every process code 7, as
+    before).
 
 55. **The model's window at ss_cold starts at code 1.** In the CI run of
     2026-12-26 the model bench at ss_cold (-40 C, 1.08 V) put P_macro at
