@@ -12,8 +12,10 @@
 *                 so fails, when Va is not within 10 mV of it at the end
 *   va_end_v      Va averaged over the last microsecond
 *   end_error_mv  Va minus the tap there
-* The run starts from the operating point with every source at 0 V, in which
-* each cell holds 20 mV on the node that will keep its 1 (retention_ic.spice,
+* The run starts at time 0 with every source at 0 V and no operating point
+* (uic: a powered-down macro is its own starting state), every node at 0 V
+* but those of the .ic lines: each cell holds 20 mV on the node that will
+* keep its 1 (retention_ic.spice, whose .nodeset lines uic leaves unused;
 * a checkerboard written for a bench that places the array as xarr on the net
 * va, here at va_ic = 20 mV; VA and the rows start at 20 mV too): this stands
 * for the mismatch that picks each cell's state at power-up, so that no cell
@@ -28,7 +30,11 @@
 * cells' currents there are femtoamperes to picoamperes, under the default
 * abstol of 1 pA, so the deck also sets abstol 1e-15 A and chgtol 1e-17 C.
 * At tt the run is then ready at 1.7346 us, against 1.7343 us with the time
-* step capped at 1 ns (doc/failures.md, entry 31).
+* step capped at 1 ns (doc/failures.md, entry 31). Started from the operating
+* point of the 0 V sources instead, ngspice found that point only by its
+* transient fallback; with uic the run is ready at the same time to 4 ns
+* (tt 1.5675 against 1.571 us, ss_cold 2.0157 against 2.016 us) and takes
+* 2.9 minutes at ss_cold instead of 7 (doc/failures.md, entry 56).
 
 .include ../build/xschem/bitcell.spice
 .include ../build/xschem/rowhdr.spice
@@ -115,7 +121,7 @@ xlo15 lo15 dout15 vdd 0 sg13g2_inv_1
 .save v(va) v(xva.tap)
 
 .control
-tran 2n 12u 0 5n
+tran 2n 12u 0 5n uic
 meas tran tap_end avg v(xva.tap) from=11u to=12u
 meas tran va_end_v avg v(va) from=11u to=12u
 let dev = abs(v(va) - tap_end)

@@ -449,6 +449,12 @@ line says otherwise.
     ngspice's transient fallback.** The run starts from the operating point
     with every source at 0 V and each cell holding 20 mV on its 1 node
     (benches/va_startup.sp); the note stood in the CI run of 2026-12-26.
-    Not changed: the supply and reference then ramp from 0 over 1 us, and
-    the deck's own checks (ready_us, end_error_mv) judge the end of the
-    run, 1.4 to 2.0 us after its start.
+    Cause, as far as read: an operating point that Newton's method and
+    ngspice's stepping did not reach, with every source at 0 V and the
+    deck's abstol of 1e-15 A (entry 31); not traced further. Fix: the transient starts with uic, from the
+    .ic nodes and every other node at 0 V, which is the powered-down macro
+    itself, with no operating point; ready_us is unchanged to 4 ns (tt
+    1.5675 against 1.571 us, ss_cold 2.0157 against 2.016 us;
+    `signoff sim signoff/korva.toml va_startup --corner tt`, and
+    --corner ss_cold, 2026-12-26), and the run at ss_cold took 2.9
+    minutes instead of 7.
