@@ -206,11 +206,11 @@ and Va - 40 mV):
 
 | corner | read SNM mean / sigma / mean - 3 sigma (mV) | write margin mean / sigma / mean - 3 sigma (mV) |
 |---|---|---|
-| tt | 241.2 / 10.78 / 208.8 | 626.1 / 48.73 / 479.9 |
+| tt | 241.2 / 10.78 / 208.8 | 626.1 / 48.72 / 479.9 |
 | ss_cold | 246.9 / 10.98 / 213.9 | 505.6 / 19.42 / 447.3 |
 | ff_hot | 198.5 / 10.87 / 165.9 | 711.4 / 40.37 / 590.2 |
-| sf_cold | 260.0 / 11.01 / 226.9 | 464.1 / 21.76 / 398.8 |
-| fs_hot | 173.2 / 10.76 / 140.9 | 581.1 / 38.24 / 466.3 |
+| sf_cold | 260.0 / 11.01 / 226.9 | 464.1 / 21.71 / 399.0 |
+| fs_hot | 173.2 / 10.76 / 140.9 | 581.0 / 38.21 / 466.4 |
 
 Limits: snm_read_3sigma >= 40 mV (stretch 60 mV), write_margin_3sigma >= 50
 mV; CI runs these rows at tt alone.

@@ -20,15 +20,15 @@ netlist, SHA-256 d570fe73aaa3...). Runs of 2026-12-26, one command a corner:
 | corner | code | figure | samples | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | limit | status |
 |---|---|---|---|---|---|---|---|---|
 | tt | 7 | snm_mv (read SNM) | 50 | 241.2 | 10.78 | 208.8 | >= 40 (snm_read_3sigma) | met, extracted |
-| tt | 7 | wm_mv (write margin) | 50 | 626.1 | 48.73 | 479.9 | >= 50 (write_margin_3sigma) | met, extracted |
+| tt | 7 | wm_mv (write margin) | 50 | 626.1 | 48.72 | 479.9 | >= 50 (write_margin_3sigma) | met, extracted |
 | ss_cold | 7 | snm_mv (read SNM) | 50 | 246.9 | 10.98 | 213.9 | >= 40 (snm_read_3sigma) | met, extracted |
 | ss_cold | 7 | wm_mv (write margin) | 50 | 505.6 | 19.42 | 447.3 | >= 50 (write_margin_3sigma) | met, extracted |
 | ff_hot | 7 | snm_mv (read SNM) | 50 | 198.5 | 10.87 | 165.9 | >= 40 (snm_read_3sigma) | met, extracted |
 | ff_hot | 7 | wm_mv (write margin) | 50 | 711.4 | 40.37 | 590.2 | >= 50 (write_margin_3sigma) | met, extracted |
 | sf_cold | 7 | snm_mv (read SNM) | 50 | 260.0 | 11.01 | 226.9 | >= 40 (snm_read_3sigma) | met, extracted |
-| sf_cold | 7 | wm_mv (write margin) | 50 | 464.1 | 21.76 | 398.8 | >= 50 (write_margin_3sigma) | met, extracted |
+| sf_cold | 7 | wm_mv (write margin) | 50 | 464.1 | 21.71 | 399.0 | >= 50 (write_margin_3sigma) | met, extracted |
 | fs_hot | 7 | snm_mv (read SNM) | 50 | 173.2 | 10.76 | 140.9 | >= 40 (snm_read_3sigma) | met, extracted |
-| fs_hot | 7 | wm_mv (write margin) | 50 | 581.1 | 38.24 | 466.3 | >= 50 (write_margin_3sigma) | met, extracted |
+| fs_hot | 7 | wm_mv (write margin) | 50 | 581.0 | 38.21 | 466.4 | >= 50 (write_margin_3sigma) | met, extracted |
 
 The limits are the specification's (snm_read_3sigma, write_margin_3sigma);
 CI runs these rows at the typical corner alone. Each mean - 3 sigma and
