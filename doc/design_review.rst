@@ -15,7 +15,7 @@ Severity: **high**, a wrong figure or a macro that fails at a corner;
 
 Results name their run. Unless a row says otherwise, "CI run" is the run of
 ``signoff run`` on signoff/korva.toml, signoff/bitcell.toml and
-signoff/array.toml of 2026-12-26 on a clean clone (60 minutes); the
+signoff/array.toml of 2026-12-26 on a clean clone (59 minutes); the
 cell rows (snm_read, write_margin) and the array rows (bitline_split,
 retention, va_busy, pattern and every bench that places the array) simulate
 the extracted layout, the other blocks their schematics. Open items stand in
@@ -131,7 +131,7 @@ signoff/pending.
      - settled starts (.ic), few saved nodes, DC-only samples, the KLU
        solver, one analysis a run; no run over 20 minutes
      - README's minutes-per-bench table, measured from the CI run
-     - missed: pattern at ss_cold 21.5 minutes, at tt 20.3 (limit 20); the whole run 60 minutes (aim 30); pending, run_minutes
+     - missed: pattern at ss_cold 19.7 minutes in the last CI run but 21.5 (at tt 20.3) in the one before it (limit 20); the whole run 59 minutes (aim 30); pending, run_minutes
    * - S1
      - Nothing shows that the read row really is on VDD: a miswired BOOST
        passes the checkerboard

@@ -55,7 +55,7 @@ korva_bank (spice/korva_bank.spice) is korva_seq and korva_core
 
 ## Results
 
-Figures from the CI run of 2026-12-26 on a clean clone (`.ci/run`, 60
+Figures from the CI run of 2026-12-26 on a clean clone (`.ci/run`, 59
 minutes, see below; run folders build/signoff/NAME/spec/BENCH/CORNER), unless a row
 names another run. Corners: tt, ss_cold, ff_hot, sf_cold, fs_hot (the
 specification's five, each at its process's trim code, 7 at each); "worst" is the worst
@@ -106,7 +106,7 @@ trim table and the main curves (doc/plots/).
 | sense amplifier offset sigma (model, sense_offset_mv; plan budget) | 12 mV budget | 11.6 mV | fs_hot | 9.8 to 11.6 mV | model (schematic senseamp) | printed, within budget |
 | read SNM, write margin, bit failures (model, nominal cell at the corner's code, 1.08 V) | - | SNM 181.9 mV (fs_hot), WM 478.5 mV (sf_cold), P_macro 8e-43 (fs_hot) | - | window of passing codes 0 to 15 at four corners, 1 to 15 at ss_cold (doc/failures.md, entry 55) | model | printed |
 | the model's write margin of a die against the transistors' write_margin of the same die (model, wm_error_mv, 25 fixed-seed dies) | - | 78.0 mV | tt, sample 4 | 1.4 to 78.0 mV | model against extracted cell | printed, pending (model_write_margin) |
-| production_trim (production, 3 dies at tt, 1.08 V, 27 C): bits in error at the chosen code | 0 | 0 (code 7 on each die, window 0 to 15) | tt | 7.9 to 8.1 minutes a die | extracted array | met |
+| production_trim (production, 3 dies at tt, 1.08 V, 27 C): bits in error at the chosen code | 0 | 0 (code 7 on each die, window 0 to 15) | tt | 7.5 to 7.7 minutes a die | extracted array | met |
 | logic_bench (logic_bench): failed checks of the sequencer against its reference model | 0 | 0 of 59,621 (27,254 pair checks) | - | - | RTL in Icarus | met |
 | logic_reset (logic_reset): outputs unknown after reset | 0 | 0 of 26 | - | - | RTL in Icarus | met |
 | logic_route (logic_flow): violations after detailed routing | 0 | 0 | - | - | OpenROAD flow, 133 cells | met |
@@ -175,7 +175,7 @@ reads and writes, the middle of that window, and one confirmation on
 transistors (the die's core writing and reading its three weakest rows; no
 bit in error on any of the 15 dies, runs of 2026-12-26, two processes'
 three dies at a time (`-j 3`, typed by `trim/production.py table --no-run
---jobs 3`); 7.5 to 9.3 minutes a die, 7.9 to 8.1 in the CI run).
+--jobs 3`); 7.5 to 9.3 minutes a die, 7.5 to 7.7 in the CI run).
 The process's code
 is the middle of the window that its three dies share:
 
@@ -253,34 +253,35 @@ layout-png`, `make model-table` (the model over code and supply), `make trim`
 ## Minutes per bench
 
 Measured in the CI run of 2026-12-26 whose figures fill the results table:
-60 minutes in all (signoff's spec check of signoff/korva.toml 3028 s, its
-faults check 457 s), the wall time of each run (an ngspice deck from its
+59 minutes in all (signoff's spec check of signoff/korva.toml 2952 s, its
+faults check 490 s), the wall time of each run (an ngspice deck from its
 creation to its log's last write; a command bench from its command line to
 its log's last write).
 
 | bench | runs | minutes per run | longest |
 |---|---|---|---|
-| pattern | 6 (five corners, tt at 0.96 V) | 19.0 to 21.5 | ss_cold, 21.5 |
-| va_busy | 5 | 8.8 to 10.3 | tt, 10.3 |
-| seq_phases | 1 (ff_hot) | 8.5 | - |
-| production | 3 dies at tt | 7.9 to 8.1 | - |
-| supply | 1 | 6.9 | tt |
-| va_loop | 5 | 5.5 to 7.1 | tt, 7.1 |
-| va_startup | 5 | 1.8 to 2.7 | ss_cold, 2.7 |
+| pattern | 6 (five corners, tt at 0.96 V) | 18.0 to 19.7 | ss_cold, 19.7 |
+| va_busy | 5 | 8.7 to 9.9 | tt, 9.9 |
+| seq_phases | 1 (ff_hot) | 8.8 | - |
+| production | 3 dies at tt | 7.5 to 7.7 | - |
+| supply | 1 | 6.5 | tt |
+| va_loop | 5 | 5.2 to 6.8 | tt, 6.8 |
+| va_startup | 5 | 1.8 to 2.8 | ss_cold, 2.8 |
 | model | 30 (each corner, and 5 fixed seeds at each) | 1.3 to 3.4 | tt, 3.4 |
-| va_settle | 10 (five corners, each also at 1.08 V) | 1.7 to 2.3 | tt, 2.3 |
-| bitline_split | 10 (five corners, -40 and 105 C) | 1.4 to 1.9 | ss_cold at -40 C, 1.9 |
-| logic_flow | 1 | 0.9 | - |
+| va_settle | 10 (five corners, each also at 1.08 V) | 1.7 to 2.1 | tt, 2.1 |
+| bitline_split | 10 (five corners, -40 and 105 C) | 1.4 to 1.7 | sf_cold at -40 C, 1.7 |
+| logic_flow | 1 | 1.0 | - |
 | retention | 5 | 0.6 to 0.9 | sf_cold, 0.9 |
-| write_margin | 50 samples at tt | 0.3 to 0.4 | - |
+| write_margin | 50 samples at tt | 0.3 | - |
 | snm_read | 5 corners and 50 samples at tt | 0.1 to 0.2 | - |
 | logic_bench, logic_reset | 1 each | under 0.1 | - |
 
 The six pattern runs dominate: the whole macro with the sequencer as
 transistors, 14,000 equations, for 32 accesses. The pattern run at ss_cold
-(21.5 minutes, and at tt 20.3) is over the 20 minutes that one run may take (R11), and the
-whole run is over the 30 minutes aimed at; both stand in signoff/pending
-(run_minutes).
+took 19.7 minutes here, under the 20 minutes that one run may take (R11),
+but 21.5 (and 20.3 at tt) in the CI run before it on the same design: it
+sits at the limit, not under it by a margin; the whole run is over the 30
+minutes aimed at; both stand in signoff/pending (run_minutes).
 
 ## Where things are
 

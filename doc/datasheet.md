@@ -135,7 +135,7 @@ From signoff/pending: each open item with its best figure.
 - **korva:faults:access_wide**: the planted fault (access devices at the pull-down's width, beta 1) leaves read SNM at 147 mV at fs_hot, above 120 mV: the design holds it, so snm_read can't catch it; access_two_fingers is caught
 - **seq_current**: the sequencer draws 103.8 uA at tt (supply, seq_idd_ua, CI run of 2026-12-26, schematic) against its ~90 uA budget (R5), after three recorded attempts (doc/attempts/seq_current_1.md to _3.md: smaller drivers 113.4, a Gray-code phase counter 103.9, kept; SAE in PRE_N's delay 102.5, not kept: SAE/PRE_N margin 0.066 ns at ff_hot); what the architecture fixes (the eight free-running flops, the ADDR/WE and DIN registers, the clock gates, the falling-edge clock inverter and the controls' load charge) draws 91.5 uA; the macro's supply row is met. The transistor benches simulate Yosys's 54-cell netlist (build/seq), not the routed block of logic_flow (133 cells: its clock tree, hold and input buffers), so its current and seq_phases leave those 79 cells out
 - **ota_area**: the Va buffer's devices and bias resistor take 3,073 um2 of gate and resistor (sum of W x L from xschem/va_ota.sch, not drawn) against its ~400 um2 budget: pair 600, mirror 960, tail and reference 446, Rb 1,067; after three recorded attempts (doc/attempts/ota_area_1.md to _3.md): Rb is held by the 1 uA reference (R8), the tail's units by their mismatch, the mirror by va_startup at ff_hot (Va 9.06 mV above its tap against 10) and va_tap_error, the pair by va_busy_drop; it sits under the MIM reservoir
-- **run_minutes**: the pattern run at ss_cold took 21.5 minutes, at tt 20.3, in the last CI run of 2026-12-26 (21.7 and 22.6 in the two before it; 22.3 in the CI run of 2026-12-25), over the 20 minutes one run may take (R11); the whole CI run took 60 minutes against the 30 aimed at, the pattern runs, the 30 model runs and the three production dies most of it; five recorded attempts: KLU, the cells from .nodeset (dropped), one analysis a run, a longer time-step cap (0.5 ns: 5 % fewer time points; 1 ns: the run stops after reset), the trapezoidal rule (13 % faster, but edges 170 ps and row supplies 46 mV off a reltol-1e-4 reference, against Gear's 13 ps and 14 mV) (doc/attempts/run_minutes_1.md to _5.md; doc/failures.md, entries 11 and 14); 85 % of the run is ngspice's evaluation of the macro's some 3,900 PSP transistors
+- **run_minutes**: the pattern run at ss_cold took 19.7 minutes in the last CI run of 2026-12-26, but 21.5 (and 20.3 at tt) in the one before it on the same design (21.7 and 22.6 in earlier ones), so it sits at the 20 minutes one run may take (R11), not under it by a margin; the whole CI run took 59 minutes against the 30 aimed at, the pattern runs, the 30 model runs and the three production dies most of it; five recorded attempts: KLU, the cells from .nodeset (dropped), one analysis a run, a longer time-step cap (0.5 ns: 5 % fewer time points; 1 ns: the run stops after reset), the trapezoidal rule (13 % faster, but edges 170 ps and row supplies 46 mV off a reltol-1e-4 reference, against Gear's 13 ps and 14 mV) (doc/attempts/run_minutes_1.md to _5.md; doc/failures.md, entries 11 and 14); 85 % of the run is ngspice's evaluation of the macro's some 3,900 PSP transistors
 - **model_write_margin**: the model's write margin is 1.4 to 78.0 mV off the transistors' write_margin of the same die (the model bench's 25 fixed-seed dies, five at each corner, CI run of 2026-12-26; largest at tt die 4), against the 15 mV that model_snm_agreement holds the read SNM to; no row judges it. Three recorded attempts (doc/attempts/model_write_margin_1.md to _3.md): each device's response added (3 to 245 mV off; a false failure moved ss to code 8), one net imbalance (kept), the imbalance fitted on the small shifts (worse). Part of the gap is the write_margin bench's ramp, which reads up to 27 mV low near the cell's fold (doc/failures.md, entry 52). Its bit-failure tail takes the write margin's sigma from one device's +-sigma runs, which near the edge of bistability are steps: at ss_cold (-40 C, 1.08 V), code 0, sigma 115 mV against a 672 mV margin puts P_macro at 1.1e-6, so the model's window at that corner is 1 to 15 (0 to 15 at the other four; the production windows at 27 C are 0 to 15 for every die, trim/codes.spice) (doc/failures.md, entry 55)
 - **values_netlist_label**: tool: signoff's spec/values.csv marks every row of signoff/korva.toml "schematic" although the benches that hold the bitcell or array16x16 simulate them extracted (each run's cells.spice opens with "array16x16, extracted by Magic"); README's results table says which netlist each row simulates
 - **kit_deck_gaps**: tool: signoff's drc runs the kit's KLayout deck, which, as read (rule_decks/feol/7_2_latchup.drc; its separation checks with shielding on), passes an N+ area that merely touches its ties grown by a 20 um octagon (a far end may lie up to 21.6 um off) and may let a wide line's own edges screen a gap to another wide line; neither was run against the deck on a planted case. layout/rules.py (make rules, in make test) holds LU.b to a Euclidean 20 um and measures the wide-metal spaces without shielding: 0 violations on bitcell, rowhdr and array16x16
