@@ -63,11 +63,12 @@ set wr_singlescale
 set wr_vecnames
 * va_gen's operating point at reltol 1e-6, as snm_read takes it, so that the
 * two benches put one Va on the cell to within microvolts (doc/failures.md,
-* entry 54); the transients then run at the deck's 1e-4
-set reltol_run = $reltol
+* entry 54); the transients then run at the deck's 1e-4, set again here by
+* value: ngspice's $reltol holds the configuration's 1e-3 from the header's
+* .option line, not the 1e-4 of this deck's .options line (entry 57)
 option reltol=1e-6
 op
-option reltol=$reltol_run
+option reltol=1e-4
 let va_op = v(va)
 set va_set = "$&va_op"
 let busy_op = va_op - 0.04
