@@ -458,3 +458,19 @@ line says otherwise.
     `signoff sim signoff/korva.toml va_startup --corner tt`, and
     --corner ss_cold, 2026-12-26), and the run at ss_cold took 2.9
     minutes instead of 7.
+57. **write_margin's transients ran at reltol 1e-3 instead of its 1e-4.**
+    The fix of entry 54 took va_gen's operating point at 1e-6 and then set
+    reltol back from ngspice's $reltol. That variable holds the header's
+    .option value (the configuration's 1e-3), not the 1e-4 of the deck's
+    own .options line, which is the one in force: a test deck with both
+    lines took 421 time points, and 170 after the restore, as at 1e-3.
+    So from 48065f8 to ba11b83 write_margin's transients ran at 1e-3.
+    Fix: the deck sets reltol=1e-4 again by value after the operating
+    point (benches/write_margin.sp). snm_read has no .options line of its
+    own and was restored right. The tables typed in that span with
+    write_margin's figures (doc/trim_sweep.md, doc/mismatch.md,
+    doc/crossings.md, all 2026-12-26) were not run again; against the
+    runs at 1e-4 before it, the mismatch table's write-margin figures
+    moved by at most 0.2 mV (sf_cold mean - 3 sigma 398.8 to 399.0 mV),
+    and the crossings' by at most 0.1 mV (signoff/pending,
+    wm_tables_reltol).
